@@ -28,14 +28,15 @@ xcb2a GB2 G2 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xcb2b GB2 G2 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * ENVELOPE RETURN
-* R_E about 710 ohm: corner with Cin + Cg near 300 MHz, so the envelope passes well past 100 MHz
-xre1 NR G1 VSS sky130_fd_pr__res_high_po w=2.85 l=4.92
-xre2 NR G2 VSS sky130_fd_pr__res_high_po w=2.85 l=4.92
+* R_E about 690 ohm: corner with Cin + Cg near 300 MHz, so the envelope passes well past 100 MHz
+* The drawn fixed-width device extracts 0.16 um longer than drawn; l here is the extracted length.
+xre1 NR G1 VSS sky130_fd_pr__res_high_po_2p85 l=4.75
+xre2 NR G2 VSS sky130_fd_pr__res_high_po_2p85 l=4.75
 
 * BIAS GATE DC
 * R_B about 25 kohm: R_B*Cb near 50 ns
-xrb1 NR GB1 VSS sky130_fd_pr__res_high_po w=0.69 l=52.1
-xrb2 NR GB2 VSS sky130_fd_pr__res_high_po w=0.69 l=52.1
+xrb1 NR GB1 VSS sky130_fd_pr__res_high_po_0p69 l=49.04
+xrb2 NR GB2 VSS sky130_fd_pr__res_high_po_0p69 l=49.04
 
 * WIRE ESTIMATES
 * The gate nets include the met3 bottom plates of Cb, about 18 fF, which the MIM model leaves out.
