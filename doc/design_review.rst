@@ -218,3 +218,52 @@ these figures on the schematic and reported the faults below.
      - minor
      - The gate wire estimate is 26 fF.
      - conv at ss_hot.
+
+Review of the landed circuit
+----------------------------
+
+The landed netlists and benches were read, and the benches were rerun
+outside CI at the corners on the schematic. The figures in the failing cases
+are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR20
+     - The core used the generic sky130_fd_pr__res_high_po with w and l.
+       Magic draws only the fixed-width devices, which extract under their
+       own names, and the kit's netgen setup keeps them apart from the
+       generic device, so the drawn core could not match. The fixed-width
+       models are also silent in .noise (0.09 nV/rtHz for a _2p85 of l 4.78
+       against 3.34 nV/rtHz for the generic device of the same size).
+     - serious
+     - R_E is a res_high_po_2p85 of l 4.75 um and R_B a res_high_po_0p69 of
+       l 49.04 um, re-centred on their own models to the 690 ohm and
+       24.5 kohm of the generic devices (an operating-point run at tt). The
+       schematic carries the extracted length. The noise estimate must add
+       4kTR for each of them.
+     - lvs of lunmix_core. Every bench of signoff/lunmix.toml at the four
+       corners. The noise term waits under the pending key model.
+   * - DR23
+     - The blocker windows end 80 ns after the blocker starts, inside the
+       loop's settling (R_B*Cb near 50 ns). The CI reading at ss_cold was
+       3.41 %, against 0.94 % (high-linearity) and 1.52 % (low-power) 200 to
+       400 ns after onset in a longer run.
+     - minor
+     - None. The early reading is the conservative one and stays.
+     - blocker_shift at the four corners.
+   * - DR25
+     - At tt in high-linearity mode the bleed PMOS has a gm of 7.3 mS
+       against 12.1 mS for a main device. Its drain noise reaches the IF
+       without conversion loss and adds roughly 60 % of the main devices'
+       output noise.
+     - moderate
+     - No change in the circuit. The noise estimate carries the bleed as a
+       term of its own.
+     - The stretch row nf_dsb, waiting under the pending key model.
