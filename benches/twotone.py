@@ -97,6 +97,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rescap", choices=("corner", "high"), default="corner",
                         help="high: resistors and capacitors moved to their high corner")
+    parser.add_argument("--cancelled-only", action="store_true",
+                        help="skip the uncancelled and one-tone reference runs")
     args = parser.parse_args()
     workdir = Path(os.environ["SIGNOFF_DIR"])
     (workdir / ".spiceinit").write_text(SPICEINIT)
@@ -107,20 +109,26 @@ def main():
     try:
         for mode in ("hl", "lp"):
             twotone = simulate(workdir, header, f"twotone_{mode}", mode, (True, True))
+            iip2s = []
+            for side, current in zip(("sp", "sn"), twotone):
+                iip2s.append(iip2_dbm(P_TONE_DBM, [current["f1"], current["f2"]], current["im2"]))
+                print(f"iip2_se_{mode}_{side}_dbm = {iip2s[-1]:.2f}")
+            print(f"iip2_se_{mode}_dbm = {min(iip2s):.2f}")
+            if args.cancelled_only:
+                continue
+
             plain = simulate(workdir, header, f"uncancelled_{mode}", mode, (True, True), uncancelled=True)
             floor = simulate(workdir, header, f"onetone_{mode}", mode, (True, False))
-            iip2s, margins = [], []
+            margins = []
             for side, current, reference, single in zip(("sp", "sn"), twotone, plain, floor):
-                iip2s.append(iip2_dbm(P_TONE_DBM, [current["f1"], current["f2"]], current["im2"]))
                 bare = iip2_dbm(P_TONE_DBM, [reference["f1"], reference["f2"]], reference["im2"])
                 margins.append(20 * math.log10(current["im2"] / single["im2"]))
-                print(f"iip2_se_{mode}_{side}_dbm = {iip2s[-1]:.2f}")
                 print(f"iip2_uncancelled_{mode}_{side}_dbm = {bare:.2f}")
                 print(f"floor_margin_{mode}_{side}_db = {margins[-1]:.2f}")
-            print(f"iip2_se_{mode}_dbm = {min(iip2s):.2f}")
             print(f"floor_margin_{mode}_db = {min(margins):.2f}")
             worst_margin = min(worst_margin, *margins)
-        print(f"floor_margin_db = {worst_margin:.2f}")
+        if not args.cancelled_only:
+            print(f"floor_margin_db = {worst_margin:.2f}")
     except SpectrumError as error:
         raise SystemExit(f"twotone: {error}")
 
