@@ -59,8 +59,8 @@ Results
 -------
 
 Both columns come from ``signoff run -j 3 signoff/lunmix.toml`` on the
-schematic. Before is the netlist as built, after is a scratch copy of the
-project with only lunmix_gm changed. T(10 MHz) and the divider are printed by
+schematic. Before is the netlist as built (commit b12634c), after is a
+scratch copy of that commit with only lunmix_gm changed. T(10 MHz) and the divider are printed by
 the stability bench and judged by no row.
 
 .. list-table::
