@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: venv sim test pytest signoff pending clean
+.PHONY: venv sim test pytest signoff pending clean layout
 
 venv: build/venv/.done
 
@@ -11,13 +11,13 @@ build/venv/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-sim: venv
+sim: venv layout
 	signoff sim signoff/lunmix.toml conv --corner tt
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -31,3 +31,14 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lunmix_core.gds
+
+build/layout/lunmix_core.gds: layout/lunmix_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lunmix_core.tcl > magic.log 2>&1 < /dev/null
+	@grep -i -E "error|can't|cannot" build/layout/magic.log | grep -v "UNNAMED" && exit 1 || true
+	test -s $@

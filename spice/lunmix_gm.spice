@@ -38,12 +38,4 @@ xre2 NR G2 VSS sky130_fd_pr__res_high_po_2p85 l=4.75
 xrb1 NR GB1 VSS sky130_fd_pr__res_high_po_0p69 l=49.04
 xrb2 NR GB2 VSS sky130_fd_pr__res_high_po_0p69 l=49.04
 
-* WIRE ESTIMATES
-* The gate nets include the met3 bottom plates of Cb, about 18 fF, which the MIM model leaves out.
-cwg1 G1 VSS 26f
-cwg2 G2 VSS 26f
-cwb1 GB1 VSS 4f
-cwb2 GB2 VSS 4f
-cwnb NB VSS 6f
-cwnr NR VSS 6f
 .ends lunmix_gm

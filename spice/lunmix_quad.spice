@@ -10,11 +10,4 @@ xs2 IFN LON DP VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.4
 xs3 IFN LOP DN VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.4 pd=68.64 ps=77.22
 xs4 IFP LON DN VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.4 pd=68.64 ps=77.22
 
-* WIRE ESTIMATES
-cwdp DP VSS 10f
-cwdn DN VSS 10f
-cwop IFP VSS 15f
-cwon IFN VSS 15f
-cwlp LOP VSS 20f
-cwln LON VSS 20f
 .ends lunmix_quad
