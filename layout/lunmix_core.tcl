@@ -131,11 +131,12 @@ if {$main_width < 4.6 || $bias_width < 1.3} {
 }
 
 # Track heights over the fingers, and gate buses above them
-array set track {DP 2.0 DN 1.2 NB 0.4 VSS -0.4 SN -1.2 SP -2.0}
+# The two sides keep apart, because coupling between them counts twice.
+array set track {DP 2.0 SP 1.2 NB 0.4 VSS -0.4 SN -1.2 DN -2.0}
 set gate_bus(G1) [expr {$tall / 2 + 1.0}]
-set gate_bus(G2) [expr {$gate_bus(G1) + 0.7}]
-set gate_bus(GB1) [expr {$gate_bus(G1) + 1.4}]
+set gate_bus(GB1) [expr {$gate_bus(G1) + 0.7}]
 set gate_bus(GB2) [expr {$gate_bus(G1) + 2.1}]
+set gate_bus(G2) [expr {$gate_bus(G1) + 2.8}]
 set tap_y [expr {-$tall / 2 - 2.0}]
 
 array set unit_nets {
@@ -204,18 +205,18 @@ hwire metal2 [expr {$centre - $cap_gap - 0.3}] $right $gate_bus(GB1) 0.4
 hwire metal2 $left [expr {$centre + $cap_gap + 0.3}] $gate_bus(GB2) 0.4
 
 # SWITCH QUAD
-# xs1 xs4 xs3 xs2 in one row: the DP pair at the ends and the DN pair inside
-# share a centroid, and each LO phase drives one device of each pair.
+# xs1 xs2 xs4 xs3 in one row: each pair sits on its own drain track, the LO
+# phases mirror about the centre and the cross-coupled outputs interleave.
 set quad_y [expr {-$tall / 2 - 8.0}]
 set quad_pitch [expr {($switch_fingers + 2) * ($switch_length + 0.33) + 0.5}]
-array set quad_track [list DP [expr {$quad_y + 1.5}] DN [expr {$quad_y + 0.5}] \
+array set quad_track [list DP [expr {$quad_y + 1.0}] DN [expr {$quad_y + 1.0}] \
     IFP [expr {$quad_y - 0.5}] IFN [expr {$quad_y - 1.5}]]
 set quad_bus(LOP) [expr {$switch_width / 2 + 0.75}]
 set quad_bus(LON) [expr {$switch_width / 2 + 1.45}]
 array set switch_nets {xs1 {DP LOP IFP} xs4 {DN LON IFP} xs3 {DN LOP IFN} xs2 {DP LON IFN}}
 set strip_pitch [expr {$switch_length + 0.33}]
 set position 0
-foreach name {xs1 xs4 xs3 xs2} {
+foreach name {xs1 xs2 xs4 xs3} {
     set x [expr {$centre + ($position - 1.5) * $quad_pitch}]
     set quad_x($name) $x
     place $switch_def $name $x $quad_y
@@ -238,11 +239,11 @@ foreach name {xs1 xs4 xs3 xs2} {
     incr position
 }
 set quad_left [expr {$quad_x(xs1) - $quad_pitch / 2}]
-set quad_right [expr {$quad_x(xs2) + $quad_pitch / 2}]
+set quad_right [expr {$quad_x(xs3) + $quad_pitch / 2}]
 hwire metal2 [expr {min(-1.8, $quad_left + 0.5)}] [expr {$quad_x(xs2) + $quad_pitch / 2 - 0.5}] $quad_track(DP) 0.5
-hwire metal2 [expr {$quad_x(xs4) - $quad_pitch / 2 + 0.5}] [expr {$last + 1.8}] $quad_track(DN) 0.5
+hwire metal2 [expr {$quad_x(xs4) - $quad_pitch / 2 + 0.5}] [expr {max($last + 1.8, $quad_right - 0.5)}] $quad_track(DN) 0.5
 hwire metal2 [expr {$quad_left - 0.6}] [expr {$quad_x(xs4) + $quad_pitch / 2 - 0.5}] $quad_track(IFP) 0.5
-hwire metal2 [expr {$quad_x(xs3) - $quad_pitch / 2 + 0.5}] [expr {$quad_right + 0.6}] $quad_track(IFN) 0.5
+hwire metal2 [expr {$quad_x(xs2) - $quad_pitch / 2 + 0.5}] [expr {$quad_right + 0.6}] $quad_track(IFN) 0.5
 foreach side {1 -1} {
     hwire metal2 [expr {$quad_left - 1.5}] [expr {$quad_right - 0.5}] \
         [expr {$quad_y + $side * $quad_bus(LOP)}] 0.4
@@ -283,7 +284,7 @@ vwire metal1 [expr {$tap_right - 0.4}] $quad_tap_y $tap_y 0.5
 # Side 1 on the left, side 2 mirrored on the right. Each capacitor's
 # bottom-plate via column faces away from the gap that its pair's top plates
 # are strapped across.
-set cap_y [expr {$gate_bus(GB2) + 3.0 + $cb_side / 2 + 0.2}]
+set cap_y [expr {$gate_bus(G2) + 3.0 + $cb_side / 2 + 0.2}]
 set cap_top [expr {$cap_y + $cb_side / 2 + 0.2}]
 set cap_bottom [expr {$cap_y - $cb_side / 2 - 0.2}]
 place $cb_def xcb1a [expr {$centre - $cap_outer}] $cap_y h
