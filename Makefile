@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: venv sim test pytest signoff pending clean layout
+.PHONY: venv sim test pytest signoff pending clean layout png
 
 venv: build/venv/.done
 
@@ -32,6 +32,7 @@ test: pytest signoff pending
 clean:
 	rm -rf build
 
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/lunmix_core.gds
@@ -42,3 +43,7 @@ build/layout/lunmix_core.gds: layout/lunmix_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lunmix_core.tcl > magic.log 2>&1 < /dev/null
 	@grep -i -E "error|can't|cannot" build/layout/magic.log | grep -v "UNNAMED" && exit 1 || true
 	test -s $@
+
+# KLayout's Python module lives in the kit's own interpreter, not in build/venv.
+png: layout
+	$${PYTHON_EXE:-python3} doc/render_layout.py

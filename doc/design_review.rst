@@ -49,8 +49,9 @@ Plan review
      - serious
      - Two-sided probe (series voltage and shunt current injection) at the
        NB/NR join. The planted fault is R_E drawn 20 times too long.
-     - stability at every corner. The planted fault waits under the pending
-       key faults.
+     - stability at every corner. On the extracted core the planted fault
+       keeps 61 deg at tt, so its entry fails the two-tone row
+       twotone_iip2_hl instead.
    * - DR5
      - With the LO quiet, identical chains can leave LOP = LON mid-rail, all
        switches off and a dead mixer that still passes start-up.
@@ -205,16 +206,17 @@ these figures on the schematic and reported the faults below.
        limit, so the drawn value would be 10 % low.
      - minor
      - Two 22.36 um squares per side.
-     - The drawn core, pending key drawn_core.
+     - lvs of the drawn core in signoff/lunmix_core.toml.
    * - DR18
      - Resistor widths of 1 and 2 um are not among the kit's res_high_po
        widths.
      - minor
      - R_E 2.85 by 4.92 um, R_B 0.69 by 52.1 um, R_L 2.85 by 4.78 um.
-     - The drawn core, pending key drawn_core.
+     - lvs of the drawn core in signoff/lunmix_core.toml.
    * - DR19
      - The met3 bottom plates of Cb add about 18 fF at each main gate, which
        the MIM model leaves out. This takes 0.2 dB from the gain at ss_hot.
      - minor
-     - The gate wire estimate is 26 fF.
-     - conv at ss_hot.
+     - The gate wire estimate is 26 fF. The extracted core has 27 fF from
+       each main gate to ground.
+     - conv at ss_hot on the extracted core.

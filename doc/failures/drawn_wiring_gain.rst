@@ -1,0 +1,34 @@
+Gain lost to the drawn wiring
+=============================
+
+The first extraction of the drawn core gave 8.91 dB (high-linearity) and
+5.23 dB (low-power) of conversion gain at tt, and 6.43 and 2.74 dB at ss_hot.
+The schematic with its wire estimates gave 9.45 and 5.84 dB at tt and 7.04 and
+3.45 dB at ss_hot. Both are conv runs, one corner each, on the extracted core.
+
+Cause
+-----
+
+- The gate buses of the two sides ran next to each other along the input
+  row, and so did the DP and DN tracks and the drain tracks of the switch
+  pairs. G1 to G2 came to 5.8 fF and DP to DN to 7.0 fF, and a coupling
+  between the sides counts twice for the differential signal.
+- Each drain node carries about 55 fF against the 10 fF estimate. Most of it
+  is the devices' own source and drain strips (about 23 fF in the two
+  switches, 13 fF in M1) and the neighbouring M2 source strips (6 fF).
+- Each main gate has 27 fF to ground, mostly the Cb bottom plates.
+
+Scratch conv runs (high-linearity, tt) on the extracted netlist, outside
+signoff, gave 0.24 dB more with the couplings of DP and DN taken out and
+0.37 dB more with those of the main gates taken out.
+
+Fix
+---
+
+- The gate buses run G1, GB1, GB2, G2 with a gap between the sides, DP is the
+  top track of the row and DN the bottom one, and each switch pair sits on its
+  own drain track. G1 to G2 fell to 3.2 fF and DP to DN under 2.5 fF.
+- conv on the extracted core then gave 9.08 and 5.41 dB at tt and 6.60 and
+  2.94 dB at ss_hot. The low-power row at ss_hot stays under 3 dB and is
+  listed in signoff/pending. What is left is the devices' own strips and the
+  Cb plates, which the layout can't remove at the present sizes.
