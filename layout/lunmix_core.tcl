@@ -272,8 +272,8 @@ via via2 $dn_x $track(DN)
 via via2 $dn_x $quad_track(DN)
 
 # SUBSTRATE TAPS
-set tap_left [expr {$quad_left - 2.4}]
-set tap_right [expr {$quad_right + 2.4}]
+set tap_left [expr {min($quad_left - 2.4, -2.4)}]
+set tap_right [expr {max($quad_right + 2.4, $last + 2.4)}]
 set quad_tap_y [expr {$quad_y - $switch_width / 2 - 2.5}]
 substrate_tap $tap_left $tap_right $tap_y
 substrate_tap $tap_left $tap_right $quad_tap_y
