@@ -2,9 +2,9 @@
 .subckt lunmix_load IFP IFN VBP VDD VSS
 
 * LOAD RESISTORS
-* about 690 ohm typical, sized for gain at slow and hot
-xrlp VDD IFP VSS sky130_fd_pr__res_high_po w=2.85 l=4.78
-xrln VDD IFN VSS sky130_fd_pr__res_high_po w=2.85 l=4.78
+* about 740 ohm typical, sized for low-power gain at slow and hot on the extracted core
+xrlp VDD IFP VSS sky130_fd_pr__res_high_po w=2.85 l=5.4
+xrln VDD IFN VSS sky130_fd_pr__res_high_po w=2.85 l=5.4
 
 * BLEED SOURCES
 * 100 fingers of 8 um at L 0.5: small Vdsat, so the bleed stays saturated with R_L's drop across it
