@@ -23,77 +23,89 @@ lunmix is a 2.4 GHz double-balanced active downconversion mixer for the direct-c
 
 ## Results
 
-The figures below come from `signoff run signoff/lunmix.toml` on the schematic transistors (junction areas and wire estimates included, no layout extracted). Each names its bench and the corner of its worst value. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, R and C high), ss_hot (1.71 V, 85 C, R and C low) and ff_cold (1.89 V, -40 C, R and C low). No model figure exists yet.
+The figures below come from `signoff run signoff/lunmix.toml` with lunmix_core extracted from its layout (Magic, capacitance only) and the LO buffer, load and bias bank as schematic transistors with junction areas and wire estimates. Each names its bench and the corner of its worst value. The last column repeats the earlier run on the schematic of every block, with the core's wire estimates, as worst and tt. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, R and C high), ss_hot (1.71 V, 85 C, R and C low) and ff_cold (1.89 V, -40 C, R and C low). No model figure exists yet.
 
-| Figure | Limit | Worst | Where | tt | Source |
+| Figure | Limit | Worst | Where | tt | Schematic, worst / tt |
 |---|---|---|---|---|---|
-| Conversion gain, high-linearity | at least 6 dB | 7.04 dB | conv, ss_hot | 9.45 dB | schematic |
-| Conversion gain, low-power | at least 3 dB | 3.45 dB | conv, ss_hot | 5.84 dB | schematic |
-| Power, high-linearity | at most 20 mW | | conv, tt | 10.3 mW | schematic |
-| Input-device current shift under the blocker, both modes | at most 5 % | 3.41 % | blocker, ss_cold | 2.12 % | schematic |
-| Bias loop phase margin, both modes | at least 45 deg | 89.1 deg | stability, ss_cold | 89.1 deg | schematic |
-| Start-up after a 1 us supply ramp, LO idle | at most 10 us | 0.99 us | startup, ss_cold | 0.95 us | schematic |
-| Single-ended IIP2, two-tone run, high-linearity | project, at least +25 dBm | | twotone, tt | +30.4 dBm | schematic |
-| Single-ended IIP2, two-tone run, low-power | project, at least +20 dBm | | twotone, tt | +23.1 dBm | schematic |
-| Single-ended IIP2, R and C high, high-linearity | project, at least +25 dBm | +28.5 dBm | twotone_hc, ff_cold | | schematic |
-| Single-ended IIP2, R and C high, low-power | project, at least +20 dBm | +20.6 dBm | twotone_hc, ff_cold | | schematic |
-| One-tone floor under the two-tone IM2 | project, at least 20 dB | | twotone, tt | 50.7 dB | schematic |
-| Main device current, high-linearity | project, 0.95 to 1.05 mA | 0.909 mA | blocker, ss_cold | 0.981 mA | schematic, missed |
-| Main device current, low-power | project, 0.475 to 0.525 mA | 0.461 mA | blocker, ss_cold | 0.496 mA | schematic, missed |
-| IF pole with the 2 pF and 10 kohm load | project, at least 60 MHz | 53.4 MHz | ifpole, ss_cold | 58.5 MHz | schematic, missed |
-| IF pole of the RC load alone | project, at least 60 MHz | 381 MHz | ifpole, ss_cold | 442 MHz | schematic |
-| kappa = v(gb)/v(g) at 2.43 GHz | project, at least 0.98 | 0.987 | stability, ff_cold | 0.989 | schematic |
+| Conversion gain, high-linearity | at least 6 dB | 6.60 dB | conv, ss_hot | 9.08 dB | 7.04 / 9.45 dB |
+| Conversion gain, low-power | at least 3 dB | 2.94 dB, missed | conv, ss_hot | 5.41 dB | 3.45 / 5.84 dB |
+| Power, high-linearity | at most 20 mW | | conv, tt | 10.5 mW | 10.3 mW at tt |
+| Input-device current shift under the blocker, both modes | at most 5 % | 4.18 % | blocker, ss_cold | 2.48 % | 3.41 / 2.12 % |
+| Bias loop phase margin, both modes | at least 45 deg | 88.8 deg | stability, ss_cold | 88.8 deg | 89.1 / 89.1 deg |
+| Start-up after a 1 us supply ramp, LO idle | at most 10 us | 0.99 us | startup, ss_cold | 0.95 us | 0.99 / 0.95 us |
+| Single-ended IIP2, two-tone run, high-linearity | project, at least +25 dBm | | twotone, tt | +29.4 dBm | +30.4 dBm at tt |
+| Single-ended IIP2, two-tone run, low-power | project, at least +20 dBm | | twotone, tt | +22.8 dBm | +23.1 dBm at tt |
+| Single-ended IIP2, R and C high, high-linearity | project, at least +25 dBm | +27.5 dBm | twotone_hc, ss_hot | | +28.5 dBm |
+| Single-ended IIP2, R and C high, low-power | project, at least +20 dBm | +20.3 dBm | twotone_hc, ff_cold | | +20.6 dBm |
+| One-tone floor under the two-tone IM2 | project, at least 20 dB | | twotone, tt | 56.8 dB | 50.7 dB at tt |
+| Main device current, high-linearity | project, 0.95 to 1.05 mA | 0.901 mA, missed | blocker, ss_cold | 0.983 mA | 0.909 / 0.981 mA |
+| Main device current, low-power | project, 0.475 to 0.525 mA | 0.455 mA, missed | blocker, ss_cold | 0.496 mA | 0.461 / 0.496 mA |
+| IF pole with the 2 pF and 10 kohm load | project, at least 60 MHz | 53.1 MHz, missed | ifpole, ss_cold | 58.2 MHz | 53.4 / 58.5 MHz |
+| IF pole of the RC load alone | project, at least 60 MHz | 368 MHz | ifpole, ss_cold | 425 MHz | 381 / 442 MHz |
+| kappa = v(gb)/v(g) at 2.43 GHz | project, at least 0.98 | 0.984 | stability, ff_cold | 0.986 | 0.987 / 0.989 |
 
-The uncancelled single-ended IIP2 (NB held by a 1 uF shunt in the same bench) is -1.4 dBm in high-linearity mode and -5.2 dBm in low-power mode at tt, so the bias loop buys about 32 dB and 28 dB there. The model rows (single-ended and differential IIP2, IIP3, noise figure, agreement) are not measured yet and stand in signoff/pending.
+Conversion gain and the bias loop at each corner, from the same run on the extracted core:
 
-Wall-clock time of each bench in that run, every corner in parallel on 8 cores (14 CPU minutes in all):
+| Corner | gain_hl | gain_lp | Phase margin, HL / LP | kappa, HL / LP | Gate divider v(g)/v(pin), HL |
+|---|---|---|---|---|---|
+| tt | 9.08 dB | 5.41 dB | 88.8 / 89.7 deg | 0.986 / 0.986 | 0.791 |
+| ss_cold | 10.25 dB | 6.78 dB | 88.8 / 89.7 deg | 0.987 / 0.987 | 0.810 |
+| ss_hot | 6.60 dB | 2.94 dB | 89.2 / 90.1 deg | 0.984 / 0.984 | 0.770 |
+| ff_cold | 9.38 dB | 5.88 dB | 89.4 / 90.1 deg | 0.984 / 0.984 | 0.764 |
+
+The drawn wiring costs 0.4 dB of gain at tt and 0.4 to 0.5 dB at ss_hot against the schematic with its estimates (failure note "Gain lost to the drawn wiring"), so low-power gain at ss_hot misses 3 dB by 0.06 dB and stands in signoff/pending. The uncancelled single-ended IIP2 (NB held by a 1 uF shunt in the same bench) is -1.3 dBm in high-linearity mode and -5.1 dBm in low-power mode at tt, so the bias loop buys about 31 dB and 28 dB there. The model rows (single-ended and differential IIP2, IIP3, noise figure, agreement) are not measured yet and stand in signoff/pending.
+
+Wall-clock time of each bench in that run, on the extracted core, two runs at a time (`-j 2`) on a shared 8-core machine, 23 minutes in all and about 35 CPU minutes. The extracted core has every finger as its own device, so each run takes about twice as long as on the schematic.
 
 | Bench | Per corner | Corners |
 |---|---|---|
-| conv | 25 to 28 s | 4 |
-| blocker | 69 to 75 s | 4 |
+| conv | 47 to 51 s | 4 |
+| blocker | 137 to 161 s | 4 |
 | stability | about 1 s | 4 |
-| startup | 2 to 3 s | 4 |
+| startup | 4 to 5 s | 4 |
 | ifpole | about 1 s | 4 |
-| twotone | 124 s | tt |
-| twotone_hc | 118 to 119 s | ss_hot, ff_cold |
+| twotone | 316 s | tt |
+| twotone_hc | 313 to 316 s | ss_hot, ff_cold |
+| fault re_too_long (twotone at tt) | 327 s | tt |
 
-## Pins
+## Layout
 
-| Pin | Direction | Function |
-|---|---|---|
-| RFP, RFN | in | RF input from 100 ohm differential, AC-coupled inside |
-| LOINP, LOINN | in | 2.40 GHz LO, a sine through 50 ohm on each pin in antiphase, AC-coupled inside |
-| IFP, IFN | out | IF output into 2 pF and 10 kohm differential |
-| MODE | in | CMOS level: 1 for high-linearity (1.0 mA per input device), 0 for low-power (0.5 mA) |
-| IREF | in | 50 uA into the pin |
-| VDD, VSS | supply | 1.71 to 1.89 V, -40 to 85 C |
+![lunmix_core](doc/lunmix_core_layout.png)
 
-## Blocks
+The drawn core is lunmix_core. layout/lunmix_core.tcl draws it in Magic from the kit's device generators, with explicit wires, and `make layout` writes build/layout/lunmix_core.gds and the .mag views beside it. The sizes sit at the top of the script. The picture is made from the built GDS by doc/render_layout.py (`make png`).
 
-| Cell | File | Contents |
-|---|---|---|
-| lunmix | spice/lunmix.spice | the top |
-| lunmix_core | spice/lunmix_core.spice | transconductor and quad, the part to be drawn |
-| lunmix_gm | spice/lunmix_gm.spice | M1, M2 (60 um, L 0.18 um), M3, M4 (12 um), Cin 0.6 pF, Cb 2 pF, R_E, R_B |
-| lunmix_quad | spice/lunmix_quad.spice | four nfet_01v8_lvt switches, 64 um |
-| lunmix_lobuf | spice/lunmix_lobuf.spice | AC coupling, replica-biased input inverter and tapered chain per phase, idle with both outputs high |
-| lunmix_load | spice/lunmix_load.spice | R_L about 690 ohm, C_L, PMOS bleed off in low-power mode |
-| lunmix_bias | spice/lunmix_bias.spice | IREF mirror, IB into NB, MODE leg, bleed reference |
+- The input row holds the 24 unit fingers of M1 to M4 (6 um by 0.18 um, each its own device) and a dummy at each end. The second half of the row mirrors the first, so all four devices share the centroid in the middle of the row:
 
-The benches are plain ngspice decks in benches/, with the two-tone run as a Python script around ngspice. model/spectrum.py reads ngspice wrdata output and returns tone amplitudes on the frame's grid. The design review is in doc/design_review.rst and the design failures met so far are in doc/failures/.
+  `D M1 M2 M1 M2 M1 M3 M4 M2 M1 M2 M1 M2 | M2 M1 M2 M1 M2 M4 M3 M1 M2 M1 M2 M1 D`
+
+- Source and drain tracks run on metal2 over the fingers, DP at the top and DN at the bottom, and the gate buses run above the row in the order G1, GB1, GB2, G2, so that the two sides do not face each other.
+- The quad is one row below, xs1 xs2 xs4 xs3. Each pair sits on its own source track, LOP drives the outer two and LON the inner two, and the outputs interleave.
+- Each side has two 22.36 um Cb squares with their bottom plates on the main gate and a 17.32 um Cin with its bottom plate on the RF pin. The sides mirror about the centre, and R_E and R_B stand side by side between the two Cin.
+- R_E and R_B are the kit's res_high_po_2p85 and res_high_po_0p69. The generator's l is the extracted length (4.75 and 49.04 um), which the schematic carries.
+- Substrate taps run between the two rows and under the quad. Every port is labelled on metal in the top cell, and so are DP, DN and the gates (xgm_g1, xgm_g2, xgm_gb1, xgm_gb2) for probes. NB and NR, and SP, SN and VSS, stay separate ports of the core, and the top joins them.
+
+signoff/lunmix_core.toml (kind analog) holds DRC, LVS and extraction of the core, and benches/core.sp on the extracted core with the load of the top. Its row is kappa = v(gb)/v(g) at 2.43 GHz, worst side and mode, at least 0.98 as a project target: 0.986 at tt, 0.987 at ss_cold and 0.984 at ff_cold. That run passes in 9 s, and its extraction puts 515 fF of wiring capacitance on the core.
+
+The planted faults are patches that the fault check applies to a copy before `make layout`:
+
+| Fault | Caught by |
+|---|---|
+| One M1 finger drawn without its gate contact | lvs of lunmix_core |
+| R_E drawn 20 times too long | twotone_iip2_hl: +16.7 dBm at tt against 25 (phase margin stays at 61 deg) |
 
 ## Running it
 
-The project needs ngspice, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+The project needs ngspice, Magic, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 ```
+make layout  # the drawn core into build/layout
 make sim     # the whole mixer at typical: conversion gain and power in both modes
 make test    # what CI runs: pytest, signoff run on each configuration, then signoff/pending
+make png     # the layout picture, with KLayout's Python in $PYTHON_EXE
 ```
 
 `bash .ci/run` checks the tools, installs the Python packages into build/venv and runs `make test`.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part not built yet. The model, the mismatch and agreement runs, the drawn core and its extracted runs, the planted faults, the crossings run and the datasheet are not built yet.
+signoff/pending lists every row that is not met and every part not built yet. The model, the mismatch and agreement runs, the planted fault that must move a model figure (Cb taken from the pin side of Cin), the full extracted two-tone run as a make target, the crossings run and the datasheet are not built yet. Low-power gain at ss_hot on the extracted core misses 3 dB.
