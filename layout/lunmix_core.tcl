@@ -324,7 +324,7 @@ proc resistor_centre {length} {
 }
 set re_top [expr {$terminal_y + $re_length - 0.16 + 2.16}]
 set rb_top [expr {$terminal_y + $rb_length - 0.16 + 2.16}]
-foreach side {-1 1} index {1 2} main {G1 G2} bias {GB1 GB2} rf {RFP RFN} {
+foreach side {-1 1} index {1 2} {
     set re_x [expr {$centre + $side * 3.5}]
     set rb_x [expr {$centre + $side * 7.5}]
     set nr_x [expr {$centre + $side * 5.6}]
