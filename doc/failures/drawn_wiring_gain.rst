@@ -18,9 +18,11 @@ Cause
   switches, 13 fF in M1) and the neighbouring M2 source strips (6 fF).
 - Each main gate has 27 fF to ground, mostly the Cb bottom plates.
 
-Scratch conv runs (high-linearity, tt) on the extracted netlist, outside
-signoff, gave 0.24 dB more with the couplings of DP and DN taken out and
-0.37 dB more with those of the main gates taken out.
+Scratch conv runs of low-power mode at ss_hot on the final extracted
+netlist, outside signoff but with its start-up file, show what each group of
+wiring capacitance costs. With every coupling of DP and DN taken out the gain
+rose from 2.94 to 3.23 dB, with those of the main gates taken out to 3.34 dB,
+and with all of the core's wiring capacitance taken out to 3.76 dB.
 
 Fix
 ---
