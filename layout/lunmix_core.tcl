@@ -189,10 +189,9 @@ set left -0.6
 set right [expr {$last + 0.6}]
 set cap_plate [expr {$cb_side / 2 + 0.93}]
 set cap_inner [expr {$cap_plate + 1.25}]
-# The bias-gate jumper runs up the gap between a side's two Cb, clear of
-# both bottom plates by the 1.34 um that capm.11 asks.
-set cap_outer [expr {$cap_inner + 2 * $cap_plate + 4.2}]
-set cap_gap [expr {$cap_inner + $cap_plate + 2.1}]
+# A side's two Cb share one bottom plate, their capm 1.0 um apart.
+set cap_outer [expr {$cap_inner + 2 * $cap_plate + 0.6}]
+set cap_column [expr {$cb_side / 2 + 0.71}]
 hwire metal2 -1.8 $right $track(DP) 0.4
 hwire metal2 $left [expr {$last + 1.8}] $track(DN) 0.4
 hwire metal2 $left [expr {$last + 2.4}] $track(NB) 0.4
@@ -201,8 +200,8 @@ hwire metal2 $left [expr {$last + 2.4}] $track(SN) 0.4
 hwire metal2 -2.4 $right $track(SP) 0.4
 hwire metal2 $left $right $gate_bus(G1) 0.4
 hwire metal2 $left $right $gate_bus(G2) 0.4
-hwire metal2 [expr {$centre - $cap_gap - 0.3}] $right $gate_bus(GB1) 0.4
-hwire metal2 $left [expr {$centre + $cap_gap + 0.3}] $gate_bus(GB2) 0.4
+hwire metal2 $left $right $gate_bus(GB1) 0.4
+hwire metal2 $left $right $gate_bus(GB2) 0.4
 
 # SWITCH QUAD
 # xs1 xs2 xs4 xs3 in one row: each pair sits on its own drain track, the LO
@@ -281,9 +280,9 @@ vwire metal1 [expr {$tap_left + 0.4}] $quad_tap_y $tap_y 0.5
 vwire metal1 [expr {$tap_right - 0.4}] $quad_tap_y $tap_y 0.5
 
 # BIAS GATE CAPACITORS
-# Side 1 on the left, side 2 mirrored on the right. Each capacitor's
-# bottom-plate via column faces away from the gap that its pair's top plates
-# are strapped across.
+# Side 1 on the left, side 2 mirrored on the right. The generator puts a via
+# column on one edge of each bottom plate, so each pair is turned with its
+# columns on the outer edges, where the main gate reaches them on metal4.
 set cap_y [expr {$gate_bus(G2) + 3.0 + $cb_side / 2 + 0.2}]
 set cap_top [expr {$cap_y + $cb_side / 2 + 0.2}]
 set cap_bottom [expr {$cap_y - $cb_side / 2 - 0.2}]
@@ -291,22 +290,25 @@ place $cb_def xcb1a [expr {$centre - $cap_outer}] $cap_y h
 place $cb_def xcb1b [expr {$centre - $cap_inner}] $cap_y
 place $cb_def xcb2b [expr {$centre + $cap_inner}] $cap_y h
 place $cb_def xcb2a [expr {$centre + $cap_outer}] $cap_y
-set strap_y [expr {$cap_top + 0.6}]
 foreach side {-1 1} main {G1 G2} bias {GB1 GB2} {
     set inner [expr {$centre + $side * $cap_inner}]
     set outer [expr {$centre + $side * $cap_outer}]
-    set gap [expr {$centre + $side * $cap_gap}]
 
-    # main gate: bus up to the inner bottom plate, plates strapped along the top
+    # main gate: bus up into the shared bottom plate
     vwire metal3 $inner $gate_bus($main) [expr {$cap_bottom + 0.5}] 0.6
     via via2 $inner $gate_bus($main)
-    rect metal3 [expr {$outer + $side * $cap_plate}] [expr {$cap_top - 0.3}] \
-        [expr {$inner - $side * $cap_plate}] [expr {$cap_top + 1.5}]
+    rect metal3 [expr {$outer - $side * ($cap_plate - 0.1)}] $cap_bottom \
+        [expr {$inner + $side * ($cap_plate - 0.1)}] $cap_top
 
-    # bias gate: bus up through the gap, top plates strapped on metal4
-    vwire metal3 $gap $gate_bus($bias) [expr {$cap_y - 5.8}] 0.6
-    via via2 $gap $gate_bus($bias)
-    via via3 $gap [expr {$cap_y - 6.0}]
+    # Bias gate: metal3 stops 1.35 um under the plate (capm.2b, capm.11),
+    # then metal4 climbs onto the inner top plate; the top plates are
+    # strapped on metal4.
+    set gb_x [expr {$inner - $side * 4.0}]
+    set gb_y [expr {$cap_bottom - 1.6}]
+    vwire metal3 $gb_x $gate_bus($bias) $gb_y 0.6
+    via via2 $gb_x $gate_bus($bias)
+    via via3 $gb_x $gb_y 0.5 0.5
+    vwire metal4 $gb_x $gb_y [expr {$cap_y - 5.6}] 0.8
     hwire metal4 $outer $inner [expr {$cap_y - 6.0}] 0.8
 }
 
@@ -332,15 +334,20 @@ foreach side {-1 1} index {1 2} {
     place $re_def xre$index $re_x [resistor_centre $re_length]
     place $rb_def xrb$index $rb_x [resistor_centre $rb_length]
 
-    # R_E to the main gate strap, R_B down onto the inner Cb top plate
-    stack $re_x $terminal_y metal3
-    vwire metal3 $re_x [expr {$cap_top + 1.0}] $terminal_y 0.6
+    # R_E to the inner via column, R_B down onto the inner Cb top plate
+    set inner_column [expr {$centre + $side * ($cap_inner - $cap_column)}]
+    stack $re_x $terminal_y metal4
+    hwire metal4 $re_x $inner_column $terminal_y 0.6
+    vwire metal4 $inner_column [expr {$cap_y + 10.0}] [expr {$terminal_y + 0.3}] 0.4
     stack $rb_x $terminal_y metal4
     vwire metal4 $rb_x [expr {$cap_y + 5.0}] $terminal_y 0.6
 
-    # Cin top plate from the main gate strap
-    via via3 $cin_x $strap_y
-    vwire metal4 $cin_x $strap_y $cin_y 0.8
+    # Cin top plate to the outer via column
+    set outer_column [expr {$centre + $side * ($cap_outer + $cap_column)}]
+    set link_y [expr {$cap_top + 0.8}]
+    vwire metal4 $cin_x [expr {$link_y - 0.3}] $cin_y 0.8
+    hwire metal4 $cin_x $outer_column $link_y 0.6
+    vwire metal4 $outer_column [expr {$cap_y + 10.0}] [expr {$link_y + 0.3}] 0.4
 
     # NR joins the resistor tops
     via via1 $re_x $re_top
