@@ -188,7 +188,7 @@ foreach kind $row {
 set left -0.6
 set right [expr {$last + 0.6}]
 set cap_plate [expr {$cb_side / 2 + 0.93}]
-set cap_inner [expr {$cap_plate + 1.25}]
+set cap_inner [expr {$cap_plate + 3.0}]
 # A side's two Cb share one bottom plate, their capm 1.0 um apart.
 set cap_outer [expr {$cap_inner + 2 * $cap_plate + 0.6}]
 set cap_column [expr {$cb_side / 2 + 0.71}]
