@@ -17,5 +17,8 @@ cut.
 Fix
 ---
 
-The gap is 4.2 um, so the jumper clears each plate by 1.8 um, and via2 and
-via3 in a stack are 0.5 um squares. DRC of lunmix_core is clean.
+The gap was first widened to 4.2 um, which cleared each plate by 1.8 um.
+The present layout has no gap: each side's two Cb share one bottom plate, and
+the bias gate climbs on metal3 to 1.35 um under that plate and goes on to the
+inner top plate on metal4. Via2 and via3 in a stack are 0.5 um squares. DRC of
+lunmix_core is clean.

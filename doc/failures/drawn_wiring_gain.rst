@@ -18,11 +18,12 @@ Cause
   switches, 13 fF in M1) and the neighbouring M2 source strips (6 fF).
 - Each main gate has 27 fF to ground, mostly the Cb bottom plates.
 
-Scratch conv runs of low-power mode at ss_hot on the final extracted
-netlist, outside signoff but with its start-up file, show what each group of
-wiring capacitance costs. With every coupling of DP and DN taken out the gain
-rose from 2.94 to 3.23 dB, with those of the main gates taken out to 3.34 dB,
-and with all of the core's wiring capacitance taken out to 3.76 dB.
+Scratch conv runs of low-power mode at ss_hot on the extracted netlist that
+gave 2.94 dB (second cut below), outside signoff but with its start-up file,
+show what each group of wiring capacitance costs. With every coupling of DP
+and DN taken out the gain rose from 2.94 to 3.23 dB, with those of the main
+gates taken out to 3.34 dB, and with all of the core's wiring capacitance
+taken out to 3.76 dB.
 
 Fix
 ---
@@ -31,6 +32,13 @@ Fix
   top track of the row and DN the bottom one, and each switch pair sits on its
   own drain track. G1 to G2 fell to 3.2 fF and DP to DN under 2.5 fF.
 - conv on the extracted core then gave 9.08 and 5.41 dB at tt and 6.60 and
-  2.94 dB at ss_hot. The low-power row at ss_hot stays under 3 dB and is
-  listed in signoff/pending. What is left is the devices' own strips and the
-  Cb plates, which the layout can't remove at the present sizes.
+  2.94 dB at ss_hot.
+- Each side's two Cb then moved onto one shared bottom plate, the metal3 strap
+  along their top edge gave way to the generator's via columns, and the bias
+  gate climbs straight onto the inner top plate. Gate to ground fell by about
+  1.5 fF and bias gate to ground by 2 fF. With the two sides' capacitors
+  further apart, the full run gave 9.12 and 5.45 dB at tt and 6.65 and
+  2.98 dB at ss_hot.
+- The low-power row at ss_hot stays under 3 dB and is listed in
+  signoff/pending. What is left is the devices' own strips and the Cb plates,
+  which the layout can't remove at the present sizes.

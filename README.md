@@ -27,46 +27,46 @@ The figures below come from `signoff run signoff/lunmix.toml` with lunmix_core e
 
 | Figure | Limit | Worst | Where | tt | Schematic, worst / tt |
 |---|---|---|---|---|---|
-| Conversion gain, high-linearity | at least 6 dB | 6.60 dB | conv, ss_hot | 9.08 dB | 7.04 / 9.45 dB |
-| Conversion gain, low-power | at least 3 dB | 2.94 dB, missed | conv, ss_hot | 5.41 dB | 3.45 / 5.84 dB |
+| Conversion gain, high-linearity | at least 6 dB | 6.65 dB | conv, ss_hot | 9.12 dB | 7.04 / 9.45 dB |
+| Conversion gain, low-power | at least 3 dB | 2.98 dB, missed | conv, ss_hot | 5.45 dB | 3.45 / 5.84 dB |
 | Power, high-linearity | at most 20 mW | | conv, tt | 10.5 mW | 10.3 mW at tt |
-| Input-device current shift under the blocker, both modes | at most 5 % | 4.18 % | blocker, ss_cold | 2.48 % | 3.41 / 2.12 % |
+| Input-device current shift under the blocker, both modes | at most 5 % | 4.15 % | blocker, ss_cold | 2.44 % | 3.41 / 2.12 % |
 | Bias loop phase margin, both modes | at least 45 deg | 88.8 deg | stability, ss_cold | 88.8 deg | 89.1 / 89.1 deg |
 | Start-up after a 1 us supply ramp, LO idle | at most 10 us | 0.99 us | startup, ss_cold | 0.95 us | 0.99 / 0.95 us |
-| Single-ended IIP2, two-tone run, high-linearity | project, at least +25 dBm | | twotone, tt | +29.4 dBm | +30.4 dBm at tt |
-| Single-ended IIP2, two-tone run, low-power | project, at least +20 dBm | | twotone, tt | +22.8 dBm | +23.1 dBm at tt |
+| Single-ended IIP2, two-tone run, high-linearity | project, at least +25 dBm | | twotone, tt | +29.5 dBm | +30.4 dBm at tt |
+| Single-ended IIP2, two-tone run, low-power | project, at least +20 dBm | | twotone, tt | +22.7 dBm | +23.1 dBm at tt |
 | Single-ended IIP2, R and C high, high-linearity | project, at least +25 dBm | +27.5 dBm | twotone_hc, ss_hot | | +28.5 dBm |
-| Single-ended IIP2, R and C high, low-power | project, at least +20 dBm | +20.3 dBm | twotone_hc, ff_cold | | +20.6 dBm |
-| One-tone floor under the two-tone IM2 | project, at least 20 dB | | twotone, tt | 56.8 dB | 50.7 dB at tt |
+| Single-ended IIP2, R and C high, low-power | project, at least +20 dBm | +20.2 dBm | twotone_hc, ff_cold | | +20.6 dBm |
+| One-tone floor under the two-tone IM2 | project, at least 20 dB | | twotone, tt | 50.3 dB | 50.7 dB at tt |
 | Main device current, high-linearity | project, 0.95 to 1.05 mA | 0.901 mA, missed | blocker, ss_cold | 0.983 mA | 0.909 / 0.981 mA |
 | Main device current, low-power | project, 0.475 to 0.525 mA | 0.455 mA, missed | blocker, ss_cold | 0.496 mA | 0.461 / 0.496 mA |
 | IF pole with the 2 pF and 10 kohm load | project, at least 60 MHz | 53.1 MHz, missed | ifpole, ss_cold | 58.2 MHz | 53.4 / 58.5 MHz |
 | IF pole of the RC load alone | project, at least 60 MHz | 368 MHz | ifpole, ss_cold | 425 MHz | 381 / 442 MHz |
-| kappa = v(gb)/v(g) at 2.43 GHz | project, at least 0.98 | 0.984 | stability, ff_cold | 0.986 | 0.987 / 0.989 |
+| kappa = v(gb)/v(g) at 2.43 GHz | project, at least 0.98 | 0.985 | stability, ff_cold | 0.987 | 0.987 / 0.989 |
 
 Conversion gain and the bias loop at each corner, from the same run on the extracted core:
 
 | Corner | gain_hl | gain_lp | Phase margin, HL / LP | kappa, HL / LP | Gate divider v(g)/v(pin), HL |
 |---|---|---|---|---|---|
-| tt | 9.08 dB | 5.41 dB | 88.8 / 89.7 deg | 0.986 / 0.986 | 0.791 |
-| ss_cold | 10.25 dB | 6.78 dB | 88.8 / 89.7 deg | 0.987 / 0.987 | 0.810 |
-| ss_hot | 6.60 dB | 2.94 dB | 89.2 / 90.1 deg | 0.984 / 0.984 | 0.770 |
-| ff_cold | 9.38 dB | 5.88 dB | 89.4 / 90.1 deg | 0.984 / 0.984 | 0.764 |
+| tt | 9.12 dB | 5.45 dB | 88.8 / 89.7 deg | 0.987 / 0.987 | 0.795 |
+| ss_cold | 10.29 dB | 6.82 dB | 88.8 / 89.7 deg | 0.988 / 0.988 | 0.814 |
+| ss_hot | 6.65 dB | 2.98 dB | 89.2 / 90.1 deg | 0.985 / 0.985 | 0.774 |
+| ff_cold | 9.42 dB | 5.93 dB | 89.4 / 90.1 deg | 0.985 / 0.985 | 0.769 |
 
-The drawn wiring costs 0.4 dB of gain at tt and 0.4 to 0.5 dB at ss_hot against the schematic with its estimates (failure note "Gain lost to the drawn wiring"), so low-power gain at ss_hot misses 3 dB by 0.06 dB and stands in signoff/pending. The uncancelled single-ended IIP2 (NB held by a 1 uF shunt in the same bench) is -1.3 dBm in high-linearity mode and -5.1 dBm in low-power mode at tt, so the bias loop buys about 31 dB and 28 dB there. The model rows (single-ended and differential IIP2, IIP3, noise figure, agreement) are not measured yet and stand in signoff/pending.
+The drawn wiring costs 0.3 to 0.5 dB of gain against the schematic with its estimates (failure note "Gain lost to the drawn wiring"), so low-power gain at ss_hot misses 3 dB by 0.02 dB and stands in signoff/pending. The uncancelled single-ended IIP2 (NB held by a 1 uF shunt in the same bench) is -1.3 dBm in high-linearity mode and -5.1 dBm in low-power mode at tt, so the bias loop buys about 31 dB and 28 dB there. The model rows (single-ended and differential IIP2, IIP3, noise figure, agreement) are not measured yet and stand in signoff/pending.
 
-Wall-clock time of each bench in that run, on the extracted core, two runs at a time (`-j 2`) on a shared 8-core machine, 23 minutes in all and about 35 CPU minutes. The extracted core has every finger as its own device, so each run takes about twice as long as on the schematic.
+Wall-clock time of each bench in that run, on the extracted core, two runs at a time (`-j 2`) on a shared 8-core machine, 22 minutes in all and about 34 CPU minutes. The extracted core has every finger as its own device, so each run takes about twice as long as on the schematic.
 
 | Bench | Per corner | Corners |
 |---|---|---|
-| conv | 47 to 51 s | 4 |
-| blocker | 137 to 161 s | 4 |
+| conv | 49 to 50 s | 4 |
+| blocker | 135 to 147 s | 4 |
 | stability | about 1 s | 4 |
 | startup | 4 to 5 s | 4 |
 | ifpole | about 1 s | 4 |
-| twotone | 316 s | tt |
-| twotone_hc | 313 to 316 s | ss_hot, ff_cold |
-| fault re_too_long (twotone at tt) | 327 s | tt |
+| twotone | 310 s | tt |
+| twotone_hc | 302 to 312 s | ss_hot, ff_cold |
+| fault re_too_long (twotone at tt) | 288 s | tt |
 
 ## Layout
 
@@ -80,18 +80,18 @@ The drawn core is lunmix_core. layout/lunmix_core.tcl draws it in Magic from the
 
 - Source and drain tracks run on metal2 over the fingers, DP at the top and DN at the bottom, and the gate buses run above the row in the order G1, GB1, GB2, G2, so that the two sides do not face each other.
 - The quad is one row below, xs1 xs2 xs4 xs3. Each pair sits on its own source track, LOP drives the outer two and LON the inner two, and the outputs interleave.
-- Each side has two 22.36 um Cb squares with their bottom plates on the main gate and a 17.32 um Cin with its bottom plate on the RF pin. The sides mirror about the centre, and R_E and R_B stand side by side between the two Cin.
+- Each side has two 22.36 um Cb squares on one shared bottom plate, which is the main gate, and a 17.32 um Cin with its bottom plate on the RF pin. Cin's top plate and R_E reach the main gate through the via columns on the plate's outer edges, and the bias gate climbs onto the inner Cb's top plate on metal4. The sides mirror about the centre, and R_E and R_B stand side by side between the two Cin.
 - R_E and R_B are the kit's res_high_po_2p85 and res_high_po_0p69. The generator's l is the extracted length (4.75 and 49.04 um), which the schematic carries.
 - Substrate taps run between the two rows and under the quad. Every port is labelled on metal in the top cell, and so are DP, DN and the gates (xgm_g1, xgm_g2, xgm_gb1, xgm_gb2) for probes. NB and NR, and SP, SN and VSS, stay separate ports of the core, and the top joins them.
 
-signoff/lunmix_core.toml (kind analog) holds DRC, LVS and extraction of the core, and benches/core.sp on the extracted core with the load of the top. Its row is kappa = v(gb)/v(g) at 2.43 GHz, worst side and mode, at least 0.98 as a project target: 0.986 at tt, 0.987 at ss_cold and 0.984 at ff_cold. That run passes in 9 s, and its extraction puts 515 fF of wiring capacitance on the core.
+signoff/lunmix_core.toml (kind analog) holds DRC, LVS and extraction of the core, and benches/core.sp on the extracted core with the load of the top. Its row is kappa = v(gb)/v(g) at 2.43 GHz, worst side and mode, at least 0.98 as a project target: 0.987 at tt, 0.988 at ss_cold and 0.985 at ff_cold. That run passes in 7 to 9 s. The core covers 10,971 um2, and its extraction puts 508 fF of wiring capacitance on it.
 
 The planted faults are patches that the fault check applies to a copy before `make layout`:
 
 | Fault | Caught by |
 |---|---|
 | One M1 finger drawn without its gate contact | lvs of lunmix_core |
-| R_E drawn 20 times too long | twotone_iip2_hl: +16.7 dBm at tt against 25 (phase margin stays at 61 deg) |
+| R_E drawn 20 times too long | twotone_iip2_hl: +16.8 dBm at tt against 25 (phase margin stays near 61 deg) |
 
 ## Running it
 
