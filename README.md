@@ -72,7 +72,7 @@ Wall-clock time of each bench in that run, on the extracted core, two runs at a 
 
 ![lunmix_core](doc/lunmix_core_layout.png)
 
-The drawn core is lunmix_core. layout/lunmix_core.tcl draws it in Magic from the kit's device generators, with explicit wires, and `make layout` writes build/layout/lunmix_core.gds and the .mag views beside it. The sizes sit at the top of the script. The picture is made from the built GDS by doc/render_layout.py (`make png`).
+The drawn core is lunmix_core. layout/lunmix_core.tcl draws it in Magic from the kit's device generators, with explicit wires, and `make layout` writes build/layout/lunmix_core.gds and the .mag views beside it. The sizes sit at the top of the script, and the mirrored row needs an even finger count for each device. The picture is made from the built GDS by doc/render_layout.py (`make png`).
 
 - The input row holds the 24 unit fingers of M1 to M4 (6 um by 0.18 um, each its own device) and a dummy at each end. The second half of the row mirrors the first, so all four devices share the centroid in the middle of the row:
 
