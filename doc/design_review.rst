@@ -252,6 +252,39 @@ are from those runs.
        4kTR for each of them.
      - lvs of lunmix_core. Every bench of signoff/lunmix.toml at the four
        corners. The noise term waits under the pending key model.
+   * - DR21
+     - Mismatch spreads the cancellation. Four fixed-seed samples of twotone
+       at tt gave +24.0 to +29.4 dBm in high-linearity mode and +19.5 to
+       +22.1 dBm in low-power mode, so one draw in four falls under the
+       specification's limits. The residual follows the main-to-bias
+       threshold offset over the overdrive, and the bias devices are
+       2.16 um2 each.
+     - serious
+     - One sizing attempt was made and not kept (failure note "Larger
+       transconductor fingers for bias-device matching"). A unit finger of
+       7.5 um at L 0.20 um narrowed the high-linearity spread but broke
+       twotone_iip2_lp_hc, startup and imain_lp at ff_cold, because the
+       kit's threshold moves faster with Vds inside the 0.18 to 0.25 um
+       length bin. The netlist keeps 6 um at L 0.18 um. Reaching the
+       limits at three sigma would take several times the bias area, so
+       the spread is left to the later residual-IM2 trim and the mismatch
+       rows stand as missed stretch rows.
+     - twotone_mc (8 fixed seeds at tt, stretch rows at 3 sigma). The
+       mismatch bench prints the main-to-bias offset per side.
+   * - DR22
+     - Thin margins before extraction: low-power gain 3.45 dB at ss_hot,
+       low-power IIP2 +20.6 dBm at ff_cold with the passives high and
+       +21.8 dBm at ss_cold, high-linearity IIP2 +27.4 dBm at ss_cold.
+     - moderate
+     - The drawn core cost 0.3 to 0.5 dB of gain (failure note "Gain lost
+       to the drawn wiring"), so R_L went from about 674 to 740 ohm (a
+       generic res_high_po of 2.85 by 5.4 um, the load being schematic).
+       conv on the extracted core then gives 7.29 dB (high-linearity) and
+       3.59 dB (low-power) at ss_hot. The loaded IF pole falls further
+       under its project target, while the RC load alone stays far above
+       60 MHz.
+     - gain_hl and gain_lp on the extracted core at the four corners. The
+       margins are stated in the README.
    * - DR23
      - The blocker windows end 80 ns after the blocker starts, inside the
        loop's settling (R_B*Cb near 50 ns). The CI reading at ss_cold was
