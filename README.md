@@ -68,6 +68,31 @@ Wall-clock time of each bench in that run, on the extracted core, two runs at a 
 | twotone_hc | 302 to 312 s | ss_hot, ff_cold |
 | fault re_too_long (twotone at tt) | 288 s | tt |
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFP, RFN | in | RF input from 100 ohm differential, AC-coupled inside |
+| LOINP, LOINN | in | 2.40 GHz LO, a sine through 50 ohm on each pin in antiphase, AC-coupled inside |
+| IFP, IFN | out | IF output into 2 pF and 10 kohm differential |
+| MODE | in | CMOS level: 1 for high-linearity (1.0 mA per input device), 0 for low-power (0.5 mA) |
+| IREF | in | 50 uA into the pin |
+| VDD, VSS | supply | 1.71 to 1.89 V, -40 to 85 C |
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| lunmix | spice/lunmix.spice | the top |
+| lunmix_core | spice/lunmix_core.spice | transconductor and quad, the drawn core |
+| lunmix_gm | spice/lunmix_gm.spice | M1, M2 (60 um, L 0.18 um), M3, M4 (12 um), Cin 0.6 pF, Cb 2 pF, R_E, R_B |
+| lunmix_quad | spice/lunmix_quad.spice | four nfet_01v8_lvt switches, 64 um |
+| lunmix_lobuf | spice/lunmix_lobuf.spice | AC coupling, replica-biased input inverter and tapered chain per phase, idle with both outputs high |
+| lunmix_load | spice/lunmix_load.spice | R_L about 740 ohm, C_L, PMOS bleed off in low-power mode |
+| lunmix_bias | spice/lunmix_bias.spice | IREF mirror, IB into NB, MODE leg, bleed reference |
+
+The benches are plain ngspice decks in benches/, with the two-tone run as a Python script around ngspice. model/spectrum.py reads ngspice wrdata output and returns tone amplitudes on the frame's grid. The design review is in doc/design_review.rst and the design failures met so far are in doc/failures/.
+
 ## Layout
 
 ![lunmix_core](doc/lunmix_core_layout.png)
