@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: venv sim test pytest signoff pending clean
+.PHONY: venv sim test pytest signoff pending crossings clean
 
 venv: build/venv/.done
 
@@ -22,6 +22,10 @@ signoff: venv
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# once outside CI: each block's shortest bench at the crossings, written to doc/crossings.rst
+crossings: venv
+	$(PYTHON) crossings/crossings.py -j 3
 
 pending:
 	@echo "== signoff/pending"
