@@ -27,9 +27,10 @@ vsp sp 0 0
 vsn sn 0 0
 
 .control
-save i(vsp) i(vsn)
+save i(vsp) i(vsn) v(lop) v(lon) v(vdd)
 let worst = 0
 let missing = 0
+let idleworst = 1
 foreach level 1 0
   set mode = hl
   if $level eq 0
@@ -49,6 +50,20 @@ foreach level 1 0
   let settle = 1e6*vecmax(time*(outside gt 0))
   let ifinal = 1e3*(ipf + inf)/2
   echo "final_{$mode}_ma = $&ifinal"
+
+  * idle LO: the lower of LOP and LON over the last microsecond, over the supply
+  let early = 100*(time lt 5u)
+  let lopmin = vecmin(v(lop) + early)
+  let lonmin = vecmin(v(lon) + early)
+  let idle = lopmin
+  if lonmin lt lopmin
+    let idle = lonmin
+  end
+  let idle = idle/v(vdd)[length(v(vdd)) - 1]
+  echo "lo_idle_{$mode}_ratio = $&idle"
+  if idle lt idleworst
+    let idleworst = idle
+  end
   if (offp gt 0.1) | (offn gt 0.1)
     echo "{$mode}: a final device current is more than 10 % off nominal, no settling figure"
     let missing = 1
@@ -62,5 +77,6 @@ end
 if missing eq 0
   echo "settle_us = $&worst"
 end
+echo "lo_idle_ratio = $&idleworst"
 .endc
 .end
