@@ -1,0 +1,312 @@
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.mismatch import (MismatchError, imbalance, main_bias_offset, pair_offset,  # noqa: E402
+                            read_raw, slope, spread, vector, worst_low)
+from model.netlist import NetlistError, core_groups, flatten, lobuf_groups, load_groups, read_subcircuits  # noqa: E402
+
+COPIES = 1000
+# ngspice's parse time grows with the square of the kit instances (1000 copies took
+# over 10 minutes and 7 GB), so the copies run in decks of 50, each seeded from the
+# sample's own seed.
+BATCH = 50
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+# BIAS OF THE COPIES, high-linearity mode
+RATIO = 5             # main device against one bias device
+IB = 0.4e-3           # into each copy's shared bias node: 1 mA per main device at 1:5
+IB_STEP = 1.02        # second operating point, for gm
+SWITCH_TAIL = 1e-3    # each switch pair carries one main device's current
+CROSSING = 0.63       # LO crossing level over vdd; the chains cross high
+GATE_STEP = 1e-3      # gate difference on a switch pair for its slope
+LOAD_DROP = 0.35      # across R_L, 0.5 mA in about 690 ohm
+GATE_RES_DROP = 0.1   # across R_E and R_B, centred on the gate level
+CAP_FREQUENCY = 1e6
+
+
+# DECK
+
+def device_line(device, name, nets):
+    return f"x{name} {' '.join(nets)} {device.model} {device.params}"
+
+
+def remap(device, mapping, name):
+    nets = []
+    for net in device.nets:
+        if net not in mapping:
+            raise NetlistError(f"{device.name}: no copy net for {net}")
+        nets.append(mapping[net])
+    return device_line(device, name, nets)
+
+
+def build_deck(groups, copies, header, gate_level):
+    lines = [f"mismatch copies {copies[0]} to {copies[-1]} of the matched parts", f".include {header}", ""]
+    lines += ["vdd vdd 0 {vdd}", "iset 0 ctl dc " + repr(IB), "vctl ctl 0 0",
+              f"vlob lob 0 {{{CROSSING}*vdd}}", "vdiff loa lob 0",
+              f"vif vif 0 {{vdd - {LOAD_DROP}}}",
+              f"vgrhi grhi 0 {gate_level + GATE_RES_DROP / 2}", f"vgrlo grlo 0 {gate_level - GATE_RES_DROP / 2}",
+              "vcap cap 0 dc 0 ac 1", ""]
+    for k in copies:
+        lines.append(f"* COPY {k}")
+
+        # main and bias devices: bias devices diode-connected on a shared node, main drains held at it
+        nb = f"nb_{k}"
+        lines.append(f"fib_{k} 0 {nb} vctl 1")
+        for side in ("p", "n"):
+            main, main_nets = groups[f"main_{side}"]
+            bias, bias_nets = groups[f"bias_{side}"]
+            drain, source = f"d{side}_{k}", f"s{side}_{k}"
+            lines.append(f"e{side}_{k} {drain} 0 {nb} 0 1")
+            lines.append(f"vm{side}_{k} {source} 0 0")
+            for index, device in enumerate(main):
+                mapping = {main_nets["drain"]: drain, main_nets["gate"]: nb, main_nets["source"]: source, "vss": "0"}
+                lines.append(remap(device, mapping, f"m{side}{index}_{k}"))
+            lines.append(f"vb{side}_{k} b{side}_{k} 0 0")
+            for index, device in enumerate(bias):
+                mapping = {"nb": nb, bias_nets["gate"]: nb, "vss": f"b{side}_{k}"}
+                lines.append(remap(device, mapping, f"b{side}{index}_{k}"))
+
+        # resistors and capacitors: a fixed drop, or 1 V ac, across each, a probe at its low end
+        for group, high, low in (("re", "nr", None), ("rb", "nr", None), ("rl", "vdd", None)):
+            for side in ("p", "n"):
+                parts, _ = groups[f"{group}_{side}"]
+                probe = f"{group}{side}_{k}"
+                supply = "vdd" if group == "rl" else "grhi"
+                sink = "vif" if group == "rl" else "grlo"
+                lines.append(f"v{probe} {probe} {sink} 0")
+                for index, device in enumerate(parts):
+                    ends = [supply if net == high else probe for net in device.nets[:2]]
+                    lines.append(device_line(device, f"{probe}_{index}", ends + ["0"]))
+        for group in ("cin", "cb"):
+            for side in ("p", "n"):
+                parts, _ = groups[f"{group}_{side}"]
+                probe = f"{group}{side}_{k}"
+                lines.append(f"v{probe} {probe} 0 0")
+                for index, device in enumerate(parts):
+                    lines.append(device_line(device, f"{probe}_{index}", ["cap", probe]))
+
+        # switch pairs: a tail current sink, drains at the IF level, gates at the LO crossing
+        for side in ("p", "n"):
+            tail = f"q{side}_{k}"
+            lines.append(f"it{side}_{k} {tail} 0 {SWITCH_TAIL}")
+            for phase, gate in (("lop", "loa"), ("lon", "lob")):
+                devices, nets = groups[f"switch_{side}_{phase}"]
+                drain = f"w{side}{phase}_{k}"
+                lines.append(f"v{drain} vif {drain} 0")
+                for index, device in enumerate(devices):
+                    ends = [drain if net in ("ifp", "ifn") else tail if net == nets["tail"] else
+                            gate if net == phase else "0" if net == "vss" else None for net in device.nets]
+                    if None in ends:
+                        raise NetlistError(f"{device.name}: unexpected net in {device.nets}")
+                    lines.append(device_line(device, f"{drain}_{index}", ends))
+
+        # LO input inverters against the replica, each with its gate on its own output
+        for group in ("replica", "inverter_p", "inverter_n"):
+            devices, nets = groups[group]
+            node = f"{group}_{k}"
+            for index, device in enumerate(devices):
+                ends = [node if net in (device.nets[0], device.nets[1]) else "vdd" if net == "vdd" else
+                        "0" if net == "vss" else None for net in device.nets]
+                if None in ends:
+                    raise NetlistError(f"{device.name}: unexpected net in {device.nets}")
+                lines.append(device_line(device, f"{node}_{index}", ends))
+
+    # the nested sweep holds the base point, a stepped IB and a stepped switch gate
+    lines += ["", ".options reltol=1e-6 abstol=1e-15 vntol=1e-9", ".control", "set filetype=ascii",
+              f"dc iset {IB!r} {IB * IB_STEP!r} {IB * (IB_STEP - 1)!r} vdiff 0 {GATE_STEP!r} {GATE_STEP!r}",
+              "write dc.raw", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}", "write ac.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# FIGURES
+
+def sweep_points(dc):
+    """Indices of the base point, the stepped IB and the stepped switch gate in the nested sweep."""
+    bias = vector(dc, "i(i-sweep)").real
+    gate = (vector(dc, "v(loa)") - vector(dc, "v(lob)")).real
+
+    def find(ib, difference):
+        hits = np.flatnonzero(np.isclose(bias, ib, rtol=1e-6) & np.isclose(gate, difference, atol=GATE_STEP / 100))
+        if hits.size != 1:
+            raise MismatchError(f"the sweep has no single point at IB {ib:g} A and gate step {difference:g} V")
+        return int(hits[0])
+
+    return find(IB, 0.0), find(IB * IB_STEP, 0.0), find(IB, GATE_STEP)
+
+
+def copy_figures(dc, ac, copies):
+    base, step, switched = sweep_points(dc)
+
+    def current(name, point=base):
+        return np.array([vector(dc, f"i({name}_{k})")[point].real for k in copies])
+
+    def voltage(name, point=base):
+        return np.array([vector(dc, f"v({name}_{k})")[point].real for k in copies])
+
+    rows = {}
+    gate0, gate1 = voltage("nb"), voltage("nb", step)
+    gm = {}
+    for side in ("p", "n"):
+        main0, main1 = current(f"vm{side}"), current(f"vm{side}", step)
+        bias0 = current(f"vb{side}")
+        gm[side] = slope(main0, main1, gate0, gate1)
+        offset, gate_offset, over_vov = main_bias_offset(main0, bias0, gm[side], RATIO)
+        rows[f"imain_{side}_ma"] = 1e3 * main0
+        rows[f"gm_{side}_ms"] = 1e3 * gm[side]
+        rows[f"main_bias_{side}_pct"] = 100 * offset
+        rows[f"main_bias_gate_{side}_mv"] = 1e3 * gate_offset
+        rows[f"main_bias_over_vov_{side}"] = over_vov
+    rows["gm_imbalance_pct"] = 100 * imbalance(gm["p"], gm["n"])
+
+    for group, drop in (("re", GATE_RES_DROP), ("rb", GATE_RES_DROP), ("rl", LOAD_DROP)):
+        values = {side: drop / current(f"v{group}{side}") for side in ("p", "n")}
+        for side in ("p", "n"):
+            rows[f"{group}_{side}_ohm"] = values[side]
+        rows[f"{group}_imbalance_pct"] = 100 * imbalance(values["p"], values["n"])
+    for group in ("cin", "cb"):
+        values = {}
+        for side in ("p", "n"):
+            values[side] = np.array([abs(vector(ac, f"i(v{group}{side}_{k})")[0]) for k in copies]) \
+                / (2 * math.pi * CAP_FREQUENCY)
+            rows[f"{group}_{side}_ff"] = 1e15 * values[side]
+        rows[f"{group}_imbalance_pct"] = 100 * imbalance(values["p"], values["n"])
+
+    for side in ("p", "n"):
+        difference0 = current(f"vw{side}lop") - current(f"vw{side}lon")
+        difference1 = current(f"vw{side}lop", switched) - current(f"vw{side}lon", switched)
+        rows[f"switch_offset_{side}_mv"] = 1e3 * pair_offset(difference0, difference1, GATE_STEP)
+
+    replica = voltage("replica")
+    for side in ("p", "n"):
+        rows[f"lo_trip_offset_{side}_mv"] = 1e3 * (voltage(f"inverter_{side}") - replica)
+    # the replica must stand above the trip point for an idle input to leave LOP and LON high
+    rows["lo_idle_margin_mv"] = worst_low(-rows["lo_trip_offset_p_mv"], -rows["lo_trip_offset_n_mv"])
+    return rows
+
+
+SPREADS = [
+    ("main_bias_p_pct", "main_bias_offset_p", "pct"),
+    ("main_bias_n_pct", "main_bias_offset_n", "pct"),
+    ("main_bias_gate_p_mv", "main_bias_gate_offset_p", "mv"),
+    ("main_bias_gate_n_mv", "main_bias_gate_offset_n", "mv"),
+    ("main_bias_over_vov_p", "main_bias_over_vov_p", ""),
+    ("main_bias_over_vov_n", "main_bias_over_vov_n", ""),
+    ("gm_imbalance_pct", "gm_imbalance", "pct"),
+    ("rl_imbalance_pct", "rl_imbalance", "pct"),
+    ("re_imbalance_pct", "re_imbalance", "pct"),
+    ("rb_imbalance_pct", "rb_imbalance", "pct"),
+    ("cin_imbalance_pct", "cin_imbalance", "pct"),
+    ("cb_imbalance_pct", "cb_imbalance", "pct"),
+    ("switch_offset_p_mv", "switch_offset_p", "mv"),
+    ("switch_offset_n_mv", "switch_offset_n", "mv"),
+    ("lo_trip_offset_p_mv", "lo_trip_offset_p", "mv"),
+    ("lo_trip_offset_n_mv", "lo_trip_offset_n", "mv"),
+]
+
+
+def print_figures(rows, mismatch_on):
+    for column, name, unit in SPREADS:
+        mean, sigma = spread(rows[column])
+        suffix = f"_{unit}" if unit else ""
+        print(f"{name}_mean{suffix} = {mean:.6g}")
+        if mismatch_on:
+            print(f"{name}_sigma{suffix} = {sigma:.6g}")
+            print(f"{name}_3sigma{suffix} = {3 * sigma:.6g}")
+    margin = rows["lo_idle_margin_mv"]
+    print(f"lo_idle_margin_mean_mv = {float(np.mean(margin)):.6g}")
+    print(f"lo_idle_margin_least_mv = {float(np.min(margin)):.6g}")
+    print(f"lo_idle_wrong_copies = {int(np.sum(margin <= 0))}")
+
+
+def mismatch_switch(header_text):
+    found = re.findall(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*([01])\s*$", header_text, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit("mismatch: the header sets MC_MM_SWITCH not exactly once")
+    return found[0] == "1"
+
+
+def batch_header(header_text, batch):
+    """The corner header with the sample's seed s moved to 100 s + batch, so no two decks draw alike."""
+    pattern = re.compile(r"(^\s*\.options?\b.*?\bseed\s*=\s*)(\d+)", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(header_text)
+    if len(found) != 1:
+        raise SystemExit("mismatch: the header sets the seed not exactly once")
+    if batch >= 100:
+        raise SystemExit("mismatch: more than 100 decks would reuse seeds")
+    return pattern.sub(lambda match: f"{match.group(1)}{100 * int(match.group(2)) + batch}", header_text)
+
+
+def simulate(workdir, groups, header_text, copies, batch, gate_level):
+    header = workdir / f"header_{batch:02d}.spice"
+    header.write_text(batch_header(header_text, batch) + "\n")
+    name = f"mismatch_{batch:02d}"
+    (workdir / f"{name}.sp").write_text(build_deck(groups, copies, header.name, gate_level))
+    with open(workdir / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"mismatch: ngspice failed, see {name}.log")
+    dc = read_raw(workdir / "dc.raw")[0]
+    ac = read_raw(workdir / "ac.raw")[0]
+    (workdir / "dc.raw").unlink()
+    (workdir / "ac.raw").unlink()
+    return copy_figures(dc, ac, copies)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--copies", type=int, default=COPIES)
+    parser.add_argument("--gate-level", type=float, default=0.72,
+                        help="DC level of the main gates, where R_E and R_B are read")
+    args = parser.parse_args()
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    mismatch_on = mismatch_switch(header_text)
+
+    try:
+        subcircuits = read_subcircuits(netlist.read_text())
+        groups = {}
+        groups.update(core_groups(flatten(subcircuits, "lunmix_core")))
+        groups.update(load_groups(flatten(subcircuits, "lunmix_load")))
+        groups.update(lobuf_groups(flatten(subcircuits, "lunmix_lobuf")))
+    except (OSError, NetlistError) as error:
+        raise SystemExit(f"mismatch: {error}")
+
+    rows = {}
+    try:
+        for batch, first in enumerate(range(0, args.copies, BATCH)):
+            copies = list(range(first, min(first + BATCH, args.copies)))
+            for column, values in simulate(workdir, groups, header_text, copies, batch, args.gate_level).items():
+                rows.setdefault(column, []).append(values)
+        rows = {column: np.concatenate(parts) for column, parts in rows.items()}
+    except MismatchError as error:
+        raise SystemExit(f"mismatch: {error}")
+
+    with open(workdir / "copies.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["copy", *rows])
+        for k in range(args.copies):
+            writer.writerow([k, *(f"{rows[column][k]:.9g}" for column in rows)])
+
+    if mismatch_on and np.std(rows["imain_p_ma"]) == 0:
+        raise SystemExit("mismatch: mismatch is on but every copy carries the same current")
+    if not mismatch_on:
+        print("mismatch is off in this run, so only the means are printed")
+    try:
+        print_figures(rows, mismatch_on)
+    except MismatchError as error:
+        raise SystemExit(f"mismatch: {error}")
+
+
+if __name__ == "__main__":
+    main()
