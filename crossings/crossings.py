@@ -15,7 +15,7 @@ BENCHES = ["conv", "blocker", "stability", "startup", "ifpole", "twotone"]
 LO_BENCH = "lorange"
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.+)$")
-ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.+) at (\w+)$")
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.+)$")
 
 
 class CrossingsError(Exception):
@@ -74,8 +74,8 @@ def parse_rows(text):
     for line in text.splitlines():
         match = ROW_LINE.match(line.strip())
         if match:
-            name, status, value, corner = match.groups()
-            verdicts[name] = (status, re.sub(r" \(.*\)$", "", value), corner)
+            name, status, text = match.groups()
+            verdicts[name] = (status, re.sub(r" \((at least|at most)[^)]*\)", "", text))
     return verdicts
 
 
@@ -170,7 +170,7 @@ def write_report(corners, locked, figures, verdicts, rows, commands, returncodes
                 cells.append("no verdict")
                 misses.append((row["name"], name, "no verdict"))
             else:
-                status, value, _ = verdict
+                status, value = verdict
                 cells.append(f"{value}, {status}")
                 if not status.startswith("met"):
                     misses.append((row["name"], name, f"{value}, {status}"))

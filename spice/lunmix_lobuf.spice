@@ -4,11 +4,14 @@
 * REPLICA BIAS
 * One replica serves both phases, so the two chains see the same bias and the LO currents cancel at VB.
 * The replica pfet is drawn at 0.35 um and the input inverter pfet at 0.5 um. This holds VB 16 to 32 mV
-* above the input inverter trip point at every corner, so an idle input leaves LOP and LON high.
+* above the input inverter trip point at the locked corners (10 mV at ff, 85 C, 1.71 V), so an idle
+* input leaves LOP and LON high.
 * With equal lengths and a width skew only, that offset changes about 2x between ss_cold and ff_cold.
-* 1.2/0.5 n, 3/0.35 p: one input inverter finger, about 60 uA at tt
-xmr1 VB VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmr2 VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Four fingers of 1.2/0.5 n and 3/0.35 p, about 240 uA at tt. A single finger (0.6 um2 n) left the
+* trip offset at 5.6 mV sigma in the mismatch bench, so 1 to 2 of 1000 copies idled with one phase
+* low at tt; four fingers bring it to 3.8 mV.
+xmr1 VB VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 nf=4 ad=0.696 as=1.044 pd=5.96 ps=8.94
+xmr2 VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * INPUT COUPLING
 * 0.4 pF against about 45 fF at the gate: 0.9 of the pin swing reaches the inverter
