@@ -2,7 +2,6 @@ import argparse
 import csv
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,14 +9,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.mismatch import (MismatchError, imbalance, main_bias_offset, pair_offset,  # noqa: E402
-                            read_raw, slope, spread, vector, worst_low)
+from model.mismatch import (MismatchError, batch_header, imbalance, main_bias_offset,  # noqa: E402
+                            mismatch_switch, pair_offset, read_raw, slope, spread, vector, worst_low)
 from model.netlist import NetlistError, core_groups, flatten, lobuf_groups, load_groups, read_subcircuits  # noqa: E402
 
 COPIES = 1000
-# ngspice's parse time grows with the square of the kit instances (1000 copies took
-# over 10 minutes and 7 GB), so the copies run in decks of 50, each seeded from the
-# sample's own seed.
+# ngspice's run time grows much faster than the count of kit instances (1000 copies
+# in one deck ran over 10 minutes and took 7 GB), so the copies run in decks of 50,
+# each seeded from the sample's own seed.
 BATCH = 50
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
@@ -26,7 +25,7 @@ RATIO = 5             # main device against one bias device
 IB = 0.4e-3           # into each copy's shared bias node: 1 mA per main device at 1:5
 IB_STEP = 1.02        # second operating point, for gm
 SWITCH_TAIL = 1e-3    # each switch pair carries one main device's current
-CROSSING = 0.63       # LO crossing level over vdd; the chains cross high
+CROSSING = 0.63       # LO crossing over vdd, as lorange reads it at tt; the chains cross high
 GATE_STEP = 1e-3      # gate difference on a switch pair for its slope
 LOAD_DROP = 0.35      # across R_L, 0.5 mA in about 690 ohm
 GATE_RES_DROP = 0.1   # across R_E and R_B, centred on the gate level
@@ -227,27 +226,12 @@ def print_figures(rows, mismatch_on):
     print(f"lo_idle_wrong_copies = {int(np.sum(margin <= 0))}")
 
 
-def mismatch_switch(header_text):
-    found = re.findall(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*([01])\s*$", header_text, re.IGNORECASE | re.MULTILINE)
-    if len(found) != 1:
-        raise SystemExit("mismatch: the header sets MC_MM_SWITCH not exactly once")
-    return found[0] == "1"
-
-
-def batch_header(header_text, batch):
-    """The corner header with the sample's seed s moved to 100 s + batch, so no two decks draw alike."""
-    pattern = re.compile(r"(^\s*\.options?\b.*?\bseed\s*=\s*)(\d+)", re.IGNORECASE | re.MULTILINE)
-    found = pattern.findall(header_text)
-    if len(found) != 1:
-        raise SystemExit("mismatch: the header sets the seed not exactly once")
-    if batch >= 100:
-        raise SystemExit("mismatch: more than 100 decks would reuse seeds")
-    return pattern.sub(lambda match: f"{match.group(1)}{100 * int(match.group(2)) + batch}", header_text)
-
-
 def simulate(workdir, groups, header_text, copies, batch, gate_level):
     header = workdir / f"header_{batch:02d}.spice"
-    header.write_text(batch_header(header_text, batch) + "\n")
+    try:
+        header.write_text(batch_header(header_text, batch) + "\n")
+    except MismatchError as error:
+        raise SystemExit(f"mismatch: {error}")
     name = f"mismatch_{batch:02d}"
     (workdir / f"{name}.sp").write_text(build_deck(groups, copies, header.name, gate_level))
     with open(workdir / f"{name}.log", "w") as log:
@@ -271,7 +255,10 @@ def main():
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    mismatch_on = mismatch_switch(header_text)
+    try:
+        mismatch_on = mismatch_switch(header_text)
+    except MismatchError as error:
+        raise SystemExit(f"mismatch: {error}")
 
     try:
         subcircuits = read_subcircuits(netlist.read_text())

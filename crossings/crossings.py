@@ -1,4 +1,5 @@
 import argparse
+import json
 import re
 import subprocess
 import sys
@@ -79,11 +80,18 @@ def parse_rows(text):
     return verdicts
 
 
-def simulate(benches, corners, jobs, out, label):
+def simulate(benches, corners, jobs, out, label, reuse):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", str(jobs),
                "--out", str((out / label).relative_to(ROOT))]
+    log = out / f"{label}.log"
+    if reuse:
+        status = json.loads((out / f"{label}.json").read_text())
+        if status["command"] != command:
+            raise CrossingsError(f"{log} is from another command")
+        return command, status["returncode"], log.read_text()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out / f"{label}.log").write_text(result.stdout + result.stderr)
+    log.write_text(result.stdout + result.stderr)
+    (out / f"{label}.json").write_text(json.dumps({"command": command, "returncode": result.returncode}))
     return command, result.returncode, result.stdout + result.stderr
 
 
@@ -157,7 +165,8 @@ def write_report(corners, locked, figures, verdicts, rows, commands, returncodes
     lines += ["Row verdicts", "------------", "",
               "The verdict of every row whose figure these benches print, as `signoff sim` gave it",
               "at each crossing. Locked rows carry the specification's limits, project rows the",
-              "project targets of signoff/lunmix.toml.", ""]
+              "project targets of signoff/lunmix.toml. A row with mismatch samples ran all of its",
+              "samples at each crossing.", ""]
     table = []
     for row in rows:
         bench = row["figure"].split(".")[0]
@@ -171,6 +180,10 @@ def write_report(corners, locked, figures, verdicts, rows, commands, returncodes
                 misses.append((row["name"], name, "no verdict"))
             else:
                 status, value = verdict
+                if status == "not measured":
+                    value = value.split(":")[0]
+                value = value.replace(f" at {name} ", " at ").replace(f" at {name};", ";")
+                value = re.sub(f" at {name}$", "", value)
                 cells.append(f"{value}, {status}")
                 if not status.startswith("met"):
                     misses.append((row["name"], name, f"{value}, {status}"))
@@ -239,6 +252,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=int, default=3, help="cores for each signoff sim")
     parser.add_argument("--out", default="build/crossings", help="folder for the runs and their logs")
+    parser.add_argument("--reuse", action="store_true", help="write the report from the last run's logs")
     args = parser.parse_args()
 
     out = ROOT / args.out
@@ -246,19 +260,24 @@ def main():
     corners = crossing_corners(ROOT / CONFIG)
     locked = crossing_corners(LIMITS)
     rows = spec_rows(LIMITS, "locked") + spec_rows(PROJECT, "project")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True, check=True).stdout.strip()
-    if dirty:
-        commit += " with uncommitted changes"
-    started = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")
+    if args.reuse:
+        run = json.loads((out / "run.json").read_text())
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+        if dirty:
+            commit += " with uncommitted changes"
+        run = {"commit": commit, "started": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")}
+        (out / "run.json").write_text(json.dumps(run))
+    commit, started = run["commit"], run["started"]
 
     figures, verdicts, commands, returncodes, sweeps = {}, {}, [], {}, {}
     for corner in corners:
         name = corner["name"]
         print(f"crossings: {name}", flush=True)
-        command, returncode, text = simulate(BENCHES + [LO_BENCH], [name], args.jobs, out, name)
+        command, returncode, text = simulate(BENCHES + [LO_BENCH], [name], args.jobs, out, name, args.reuse)
         commands.append(command)
         returncodes[name] = returncode
         figures.update({key: value for key, value in parse_figures(text).items() if key[1] == name})
@@ -267,7 +286,7 @@ def main():
 
     print("crossings: LO range at the locked corners", flush=True)
     names = [corner["name"] for corner in locked]
-    command, _, text = simulate([LO_BENCH], names, args.jobs, out, "locked")
+    command, _, text = simulate([LO_BENCH], names, args.jobs, out, "locked", args.reuse)
     commands.append(command)
     figures.update({key: value for key, value in parse_figures(text).items() if key[1] in names})
     for name in names:

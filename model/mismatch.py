@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -8,12 +9,6 @@ class MismatchError(Exception):
 
 
 # NGSPICE ASCII RAW READER
-
-def _header_value(lines, index, key, path):
-    if index >= len(lines) or not lines[index].startswith(key):
-        raise MismatchError(f"{path}: expected '{key}' at line {index + 1}")
-    return lines[index][len(key):].strip()
-
 
 def _number(token, path, where):
     try:
@@ -44,16 +39,22 @@ def read_raw(path):
         if not lines[index].strip():
             index += 1
             continue
-        _header_value(lines, index, "Title:", path)
-        _header_value(lines, index + 1, "Date:", path)
-        name = _header_value(lines, index + 2, "Plotname:", path)
-        flags = _header_value(lines, index + 3, "Flags:", path)
-        count = int(_number(_header_value(lines, index + 4, "No. Variables:", path), path, "No. Variables"))
-        points = int(_number(_header_value(lines, index + 5, "No. Points:", path), path, "No. Points"))
-        index += 6
+        if not lines[index].startswith("Title:"):
+            raise MismatchError(f"{path}:{index + 1}: expected 'Title:'")
+        header = {}
         while index < len(lines) and not lines[index].startswith("Variables:"):
+            key, colon, value = lines[index].partition(":")
+            if not colon:
+                raise MismatchError(f"{path}:{index + 1}: unreadable header line {lines[index]!r}")
+            header[key.strip()] = value.strip()
             index += 1
         index += 1
+        for key in ("Plotname", "Flags", "No. Variables", "No. Points"):
+            if key not in header:
+                raise MismatchError(f"{path}: no '{key}:' in a plot header")
+        name, flags = header["Plotname"], header["Flags"]
+        count = int(_number(header["No. Variables"], path, "No. Variables"))
+        points = int(_number(header["No. Points"], path, "No. Points"))
         names = []
         for _ in range(count):
             if index >= len(lines):
@@ -93,6 +94,26 @@ def vector(plot, name):
         return plot["vectors"][name.lower()]
     except KeyError:
         raise MismatchError(f"plot {plot['name']!r} has no vector {name!r}") from None
+
+
+# CORNER HEADER
+
+def mismatch_switch(header_text):
+    found = re.findall(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*([01])\s*$", header_text, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise MismatchError("the header sets MC_MM_SWITCH not exactly once")
+    return found[0] == "1"
+
+
+def batch_header(header_text, batch):
+    """The corner header with the sample's seed s moved to 100 s + batch, so no two decks draw alike."""
+    pattern = re.compile(r"(^\s*\.options?\b.*?\bseed\s*=\s*)(\d+)", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(header_text)
+    if len(found) != 1:
+        raise MismatchError("the header sets the seed not exactly once")
+    if batch >= 100:
+        raise MismatchError("more than 100 decks would reuse seeds")
+    return pattern.sub(lambda match: f"{match.group(1)}{100 * int(match.group(2)) + batch}", header_text)
 
 
 # PER-COPY FIGURES

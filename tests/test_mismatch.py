@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.mismatch import (MismatchError, imbalance, main_bias_offset, pair_offset, read_raw, slope, spread,
-                            vector, worst_low)
+from model.mismatch import (MismatchError, batch_header, imbalance, main_bias_offset, mismatch_switch, pair_offset,
+                            read_raw, slope, spread, vector, worst_low)
 
 CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
 
@@ -41,6 +41,33 @@ def test_garbled_and_missing_raw_fail(tmp_path):
     (op,) = read_raw(CASES / "op.raw")
     with pytest.raises(MismatchError, match="no vector"):
         vector(op, "v(nb_7)")
+
+
+# CORNER HEADER
+
+HEADER = """* run at tt, 1.8 V, 27 C
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.option seed=2 reltol=1e-4
+.temp 27
+"""
+
+
+def test_each_deck_gets_its_own_seed():
+    assert ".option seed=200 reltol=1e-4" in batch_header(HEADER, 0)
+    assert ".option seed=219 reltol=1e-4" in batch_header(HEADER, 19)
+    assert ".param MC_MM_SWITCH=1" in batch_header(HEADER, 19)
+    with pytest.raises(MismatchError, match="reuse seeds"):
+        batch_header(HEADER, 100)
+
+
+def test_header_without_seed_or_switch_fails():
+    with pytest.raises(MismatchError, match="seed"):
+        batch_header(HEADER.replace("seed=2 ", ""), 0)
+    with pytest.raises(MismatchError, match="MC_MM_SWITCH"):
+        mismatch_switch(HEADER.replace(".param MC_MM_SWITCH=1\n", ""))
+    assert mismatch_switch(HEADER) is True
+    assert mismatch_switch(HEADER.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0")) is False
 
 
 # PER-COPY FIGURES
