@@ -81,18 +81,18 @@ def parse_rows(text):
 
 
 def simulate(benches, corners, jobs, out, label, reuse):
+    """Runs signoff sim, or with reuse reads back the last run's log, which must be of the same command."""
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", str(jobs),
                "--out", str((out / label).relative_to(ROOT))]
     log = out / f"{label}.log"
     if reuse:
-        status = json.loads((out / f"{label}.json").read_text())
-        if status["command"] != command:
+        if json.loads((out / f"{label}.json").read_text())["command"] != command:
             raise CrossingsError(f"{log} is from another command")
-        return command, status["returncode"], log.read_text()
+        return command, log.read_text()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
-    (out / f"{label}.json").write_text(json.dumps({"command": command, "returncode": result.returncode}))
-    return command, result.returncode, result.stdout + result.stderr
+    (out / f"{label}.json").write_text(json.dumps({"command": command}))
+    return command, result.stdout + result.stderr
 
 
 def amplitude_lines(out, label, corner):
@@ -127,7 +127,12 @@ def lo_range(figures, corners):
     return max(lows), min(highs)
 
 
-def write_report(corners, locked, figures, verdicts, rows, commands, returncodes, commit, started, sweeps, path):
+def rescap(corner):
+    res, cap = corner.get("res", "nominal"), corner.get("cap", "nominal")
+    return res if res == cap else f"R {res}, C {cap}"
+
+
+def write_report(corners, locked, figures, verdicts, rows, commands, commit, started, sweeps, path):
     names = [corner["name"] for corner in corners]
     by_figure = {}
     for row in rows:
@@ -156,10 +161,8 @@ def write_report(corners, locked, figures, verdicts, rows, commands, returncodes
     table = []
     for corner in corners:
         table.append([corner["name"], corner["process"], f"{corner['temp']:g} C", f"{corner['vdd']:g} V",
-                      f"{corner.get('res', 'nominal')} and {corner.get('cap', 'nominal')}",
-                      f"exit {returncodes[corner['name']]}"])
-    lines += rst_table(["Crossing", "Process", "Temperature", "Supply", "R and C", "signoff sim"], table)
-    lines += ["`signoff sim` exits 1 where a row is missed at that crossing.", ""]
+                      rescap(corner)])
+    lines += rst_table(["Crossing", "Process", "Temperature", "Supply", "R and C"], table)
 
     misses = []
     lines += ["Row verdicts", "------------", "",
@@ -273,26 +276,25 @@ def main():
         (out / "run.json").write_text(json.dumps(run))
     commit, started = run["commit"], run["started"]
 
-    figures, verdicts, commands, returncodes, sweeps = {}, {}, [], {}, {}
+    figures, verdicts, commands, sweeps = {}, {}, [], {}
     for corner in corners:
         name = corner["name"]
         print(f"crossings: {name}", flush=True)
-        command, returncode, text = simulate(BENCHES + [LO_BENCH], [name], args.jobs, out, name, args.reuse)
+        command, text = simulate(BENCHES + [LO_BENCH], [name], args.jobs, out, name, args.reuse)
         commands.append(command)
-        returncodes[name] = returncode
         figures.update({key: value for key, value in parse_figures(text).items() if key[1] == name})
         verdicts[name] = parse_rows(text)
         sweeps[name] = amplitude_lines(out, name, name)
 
     print("crossings: LO range at the locked corners", flush=True)
     names = [corner["name"] for corner in locked]
-    command, _, text = simulate([LO_BENCH], names, args.jobs, out, "locked", args.reuse)
+    command, text = simulate([LO_BENCH], names, args.jobs, out, "locked", args.reuse)
     commands.append(command)
     figures.update({key: value for key, value in parse_figures(text).items() if key[1] in names})
     for name in names:
         sweeps[name] = amplitude_lines(out, "locked", name)
 
-    write_report(corners, locked, figures, verdicts, rows, commands, returncodes, commit, started, sweeps, OUTPUT)
+    write_report(corners, locked, figures, verdicts, rows, commands, commit, started, sweeps, OUTPUT)
     absent = [f"{bench} at {corner['name']}" for corner in corners for bench in BENCHES + [LO_BENCH]
               if (bench, corner["name"]) not in figures]
     absent += [f"{LO_BENCH} at {name}" for name in names if (LO_BENCH, name) not in figures]
