@@ -26,8 +26,10 @@ Fix
 ---
 
 None is made yet. A larger replica skew would also raise the duty at small LO
-amplitude at ss_cold, where the LO input range already starts at 0.375 V. The
-candidates are a second stage that trips with the input inverter (same device
-types and p to n ratio, with the duty set in the later stages), or a replica
-skew with a flatter temperature dependence. Either must be rerun through
-startup with samples at the crossing, lorange and conv.
+amplitude at ss_cold, where the LO input range already starts at 0.375 V. A
+low-threshold pfet in the second stage was tried in a scratch copy, but the
+kit has no pfet_01v8_lvt model at 0.15 um. The candidates are a second stage
+that trips with the input inverter (low-threshold devices at 0.35 um or more,
+with the duty set again in the later stages), or a replica skew with a flatter
+temperature dependence. Either must be rerun through startup with samples at
+the crossing, lorange and conv.
