@@ -293,6 +293,22 @@ are from those runs.
      - minor
      - None. The early reading is the conservative one and stays.
      - blocker_shift at the four corners.
+   * - DR24
+     - The LO buffer idles high only because the replica stands 16 to 32 mV
+       above the input inverter's trip point, across low-threshold devices
+       of 0.6 um2. No run showed that margin under mismatch.
+     - moderate
+     - The replica is four fingers, so the input inverter's trip offset
+       against it fell from 5.6 to 3.8 mV sigma and no copy of 1000 idles
+       low at tt (failure note "Replica trip offset too wide for the idle margin"). The
+       startup bench prints the lower of LOP and LON over the last
+       microsecond, so a phase that idles low is seen even when the
+       currents settle. At the crossing ff, 85 C, 1.71 V the margin is
+       about 10 mV and samples still idle low (failure note "LO buffer
+       loses its idle state at fast, hot and low supply").
+     - startup_idle_mismatch and startup_mismatch, 40 fixed-seed samples
+       at ss_hot, where the replica margin is least among the locked
+       corners. The crossing is in Crossings of the ranges.
    * - DR25
      - At tt in high-linearity mode the bleed PMOS has a gm of 7.3 mS
        against 12.1 mS for a main device. Its drain noise reaches the IF
