@@ -1,4 +1,5 @@
 PYTHON := build/venv/bin/python
+JOBS ?= 3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
@@ -25,7 +26,7 @@ signoff: venv layout
 
 # once outside CI: each block's shortest bench at the crossings, written to doc/crossings.rst
 crossings: venv
-	$(PYTHON) crossings/crossings.py -j 3
+	$(PYTHON) crossings/crossings.py -j $(JOBS)
 
 pending:
 	@echo "== signoff/pending"
