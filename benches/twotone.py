@@ -31,7 +31,7 @@ DECK = """twotone {name}
 vdd vdd 0 {{vdd}}
 vmode mode 0 {mode_level}
 iref vdd iref 50u
-vlo lo 0 {{vdd}}
+{lo}
 
 * RF TONES, each half 50 ohm to ground
 v1p e1p 0 sin(0 {a1} {f1})
@@ -44,7 +44,7 @@ rrfn e2n rfn 50
 cout ifp ifn 2p
 rout ifp ifn 10k
 
-xcore rfp rfn lo lo ifp ifn nb nb sp sn 0 lunmix_core
+xcore rfp rfn {gates} ifp ifn nb nb sp sn 0 lunmix_core
 xload ifp ifn vbp vdd 0 lunmix_load
 xbias iref mode nb vbp vdd 0 lunmix_bias
 vsp sp 0 0
@@ -60,6 +60,15 @@ wrdata {out} i(vsp) i(vsn)
 """
 
 
+# quad gates held at the rail, or driven by the LO buffer from the bench sine
+LO_STATIC = ("vlo lo 0 {vdd}", "lo lo")
+LO_RUNNING = ("""vlop elop 0 sin(0 0.4 2.4g)
+vlon elon 0 sin(0 -0.4 2.4g)
+rlop elop loinp 50
+rlon elon loinn 50
+xlobuf loinp loinn lop lon vdd 0 lunmix_lobuf""", "lop lon")
+
+
 def high_capacitance_header(header, workdir):
     """Copy of a low-R, low-C corner header with the passives moved to their high corner."""
     text = Path(header).read_text()
@@ -72,10 +81,10 @@ def high_capacitance_header(header, workdir):
     return path
 
 
-def simulate(workdir, header, name, mode, tones, uncancelled=False):
+def simulate(workdir, header, name, mode, tones, uncancelled=False, lo=LO_STATIC):
     amplitude = [TONE_EMF if tone else 0.0 for tone in tones]
     deck = DECK.format(
-        name=name, header=header, netlist=os.environ["SIGNOFF_NETLIST"],
+        name=name, header=header, netlist=os.environ["SIGNOFF_NETLIST"], lo=lo[0], gates=lo[1],
         mode_level="{vdd}" if mode == "hl" else "0",
         a1=amplitude[0], a2=amplitude[1], na1=-amplitude[0], na2=-amplitude[1], f1=F1, f2=F2,
         extra="cshunt nb 0 1u\n" if uncancelled else "",
@@ -97,6 +106,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rescap", choices=("corner", "high"), default="corner",
                         help="high: resistors and capacitors moved to their high corner")
+    parser.add_argument("--lo", choices=("static", "running"), default="static",
+                        help="running: the quad driven by the LO buffer from a 0.4 V sine through 50 ohm")
     parser.add_argument("--cancelled-only", action="store_true",
                         help="skip the uncancelled and one-tone reference runs")
     args = parser.parse_args()
@@ -105,10 +116,11 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     if args.rescap == "high":
         header = high_capacitance_header(header, workdir)
+    lo = LO_RUNNING if args.lo == "running" else LO_STATIC
     worst_margin = math.inf
     try:
         for mode in ("hl", "lp"):
-            twotone = simulate(workdir, header, f"twotone_{mode}", mode, (True, True))
+            twotone = simulate(workdir, header, f"twotone_{mode}", mode, (True, True), lo=lo)
             iip2s = []
             for side, current in zip(("sp", "sn"), twotone):
                 iip2s.append(iip2_dbm(P_TONE_DBM, [current["f1"], current["f2"]], current["im2"]))
@@ -117,8 +129,8 @@ def main():
             if args.cancelled_only:
                 continue
 
-            plain = simulate(workdir, header, f"uncancelled_{mode}", mode, (True, True), uncancelled=True)
-            floor = simulate(workdir, header, f"onetone_{mode}", mode, (True, False))
+            plain = simulate(workdir, header, f"uncancelled_{mode}", mode, (True, True), uncancelled=True, lo=lo)
+            floor = simulate(workdir, header, f"onetone_{mode}", mode, (True, False), lo=lo)
             margins = []
             for side, current, reference, single in zip(("sp", "sn"), twotone, plain, floor):
                 bare = iip2_dbm(P_TONE_DBM, [reference["f1"], reference["f2"]], reference["im2"])
