@@ -3,15 +3,15 @@
 
 * REPLICA BIAS
 * One replica serves both phases, so the two chains see the same bias and the LO currents cancel at VB.
-* The replica pfet is drawn at 0.35 um and the input inverter pfet at 0.5 um. This holds VB 16 to 32 mV
-* above the input inverter trip point at the locked corners (10 mV at ff, 85 C, 1.71 V), so an idle
-* input leaves LOP and LON high.
-* With equal lengths and a width skew only, that offset changes about 2x between ss_cold and ff_cold.
-* Four fingers of 1.2/0.5 n and 3/0.35 p, about 240 uA at tt. A single finger (0.6 um2 n) left the
-* trip offset at 5.6 mV sigma in the mismatch bench, so 1 to 2 of 1000 copies idled with one phase
-* low at tt; four fingers bring it to 3.8 mV.
+* The replica pfet is stronger than the input inverter pfet, so VB stands above the input inverter
+* trip point and an idle input leaves LOP and LON high. Its skew is split over two lengths because
+* each alone drifts with temperature: the 0.35 um finger gives more margin cold, the 0.45 um fingers
+* more margin hot. Together they hold VB 15 to 18 mV above the level that flips stage 2 at every
+* corner and crossing. More skew raises the duty at small LO amplitude, about 0.4 % per mV at ss_hot.
+* Four fingers on each side keep the trip offset spread small.
 xmr1 VB VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 nf=4 ad=0.696 as=1.044 pd=5.96 ps=8.94
-xmr2 VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmr2 VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr3 VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.75 l=0.45 nf=3 ad=3.045 as=3.045 pd=22.16 ps=22.16
 
 * INPUT COUPLING
 * 0.4 pF against about 45 fF at the gate: 0.9 of the pin swing reaches the inverter
@@ -42,9 +42,10 @@ xmd3 B2 A2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.7
 xmd4 B2 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 nf=2 ad=1.131 as=2.262 pd=8.38 ps=16.76
 
 * stage 3: fan-out near 3 from stage 2
-xmd5 C1 B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.8 l=0.15 nf=4 ad=1.566 as=2.349 pd=11.96 ps=17.94
+* nfet at 9.8 um, not 10.8, to take back the 1 % of duty that the replica skew adds at hot corners
+xmd5 C1 B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.8 l=0.15 nf=4 ad=1.421 as=2.132 pd=10.96 ps=16.44
 xmd6 C1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=20.4 l=0.15 nf=6 ad=2.958 as=3.944 pd=22.14 ps=29.52
-xmd7 C2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.8 l=0.15 nf=4 ad=1.566 as=2.349 pd=11.96 ps=17.94
+xmd7 C2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.8 l=0.15 nf=4 ad=1.421 as=2.132 pd=10.96 ps=16.44
 xmd8 C2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=20.4 l=0.15 nf=6 ad=2.958 as=3.944 pd=22.14 ps=29.52
 
 * stage 4: 16 x 4 um p and 15 um n, about 39 ps rise and fall into the quad gates at tt
@@ -64,4 +65,7 @@ cwb1 B1 VSS 3f
 cwb2 B2 VSS 3f
 cwc1 C1 VSS 8f
 cwc2 C2 VSS 8f
+* route to the core
+cwlop LOP VSS 20f
+cwlon LON VSS 20f
 .ends lunmix_lobuf
