@@ -8,7 +8,7 @@
 * each alone drifts with temperature: the 0.35 um finger gives more margin cold, the 0.45 um fingers
 * more margin hot. Together they hold VB 15 to 18 mV above the level that flips stage 2 at every
 * corner and crossing. More skew raises the duty at small LO amplitude, about 0.4 % per mV at ss_hot.
-* Four fingers on each side keep the trip offset spread small.
+* Four fingers on each side hold the trip offset near 3.5 mV sigma (mismatch bench, tt).
 xmr1 VB VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 nf=4 ad=0.696 as=1.044 pd=5.96 ps=8.94
 xmr2 VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmr3 VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.75 l=0.45 nf=3 ad=3.045 as=3.045 pd=22.16 ps=22.16

@@ -40,7 +40,7 @@ def test_load_and_lobuf_groups_of_the_schematic():
     assert names(load["rl_p"]) == ["xrlp"]
     assert names(load["rl_n"]) == ["xrln"]
     lobuf = lobuf_groups(flatten(read_subcircuits((ROOT / "spice/lunmix_lobuf.spice").read_text()), "lunmix_lobuf"))
-    assert names(lobuf["replica"]) == ["xmr1", "xmr2"]
+    assert names(lobuf["replica"]) == ["xmr1", "xmr2", "xmr3"]
     assert names(lobuf["inverter_p"]) == ["xmi1", "xmi2"]
     assert names(lobuf["inverter_n"]) == ["xmi3", "xmi4"]
 
