@@ -318,3 +318,83 @@ are from those runs.
      - No change in the circuit. The noise estimate carries the bleed as a
        term of its own.
      - The stretch row nf_dsb, waiting under the pending key model.
+
+Review of the changed plan, drawn core
+--------------------------------------
+
+The plan with the changes of the first cut and the drawn core (resistor
+devices, R_L, the LO buffer's replica, the drawn core, the planted R_E fault
+and the mismatch runs) was read by a reviewer who had only the specification
+and that plan, with scratch runs on the extracted core. The findings are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR26
+     - The two-tone rows hold the quad gates at the rail, which hides the
+       DP swing that the LO buffer makes. With the buffer running at ff,
+       -40 C, 1.89 V and the passives high the single-ended IIP2 is
+       +23.96 dBm (high-linearity) and +19.33 dBm (low-power), against
+       +27.65 and +20.22 dBm with the LO static. DP stands 0.27 V and
+       0.36 V above NB there.
+     - serious
+     - The two-tone run takes the LO buffer as an option, and two benches
+       run it at ff_cold with its own passives and with them high, as
+       project rows. The high-capacitance case misses and stands in
+       signoff/pending. No circuit change is made yet. A bias leg that sees
+       the main device's drain voltage does not fit under a diode-connected
+       bias device, and a wider quad loads the buffer. The model must take
+       DP's swing from runs with the LO switching.
+     - twotone_lo and twotone_lo_hc at ff_cold, both modes.
+   * - DR27
+     - With the LO idle, 16 of 40 mismatch samples at ff, 85 C, 1.71 V
+       left a phase low, and in three of them both phases sat low, every
+       switch was off and the main devices carried under 0.2 uA. The rows
+       under mismatch sat at ss_hot and could not see it.
+     - serious
+     - The replica skew is split over two lengths (one 0.35 um finger and
+       three 0.45 um fingers), so VB stands 15 to 18 mV above the level
+       that flips stage 2 at every corner and crossing, and stage 3's nfet
+       is 9.8 um to take back the duty that the skew adds hot (failure note
+       "LO buffer loses its idle state at fast, hot and low supply"). No
+       phase idled low in 360 samples over the locked corners and the
+       crossings. A row under mismatch now runs at ff_cold moved to 85 C
+       and 1.71 V.
+     - startup_idle_mismatch at ss_hot and startup_idle_mismatch_hot at
+       ff_cold, 85 C, 1.71 V, 40 samples each.
+   * - DR28
+     - startup_mismatch gives no figure for one of its 40 samples at
+       ss_hot, because the final main current of that sample lies more than
+       10 % off nominal (0.910 mA and 0.454 mA) once mismatch adds to the
+       systematic drift.
+     - serious
+     - None in the bench, because the 10 % window is what tells a dead
+       mixer from a settled one at start-up. The row stands in
+       signoff/pending with its figure, beside imain_hl and imain_lp, which
+       carry the same drift.
+     - startup_mismatch, listed in signoff/pending.
+   * - DR29
+     - The noise estimate would count R_E and R_B twice. Under the kit
+       models that the sign-off header loads, the fixed-width res_high_po
+       devices wrap the generic device and are not silent in .noise
+       (3.37 nV/rtHz for R_E, which is 4kT times 684 ohm).
+     - minor
+     - The noise estimate adds 4kTR only for a resistor that .noise shows
+       silent under the same header, and its test runs under that header.
+       DR20's figure stands for the models read on their own.
+     - The stretch row nf_dsb, under the pending key model.
+   * - DR30
+     - if_pole_loaded can't be met with R_L at 740 ohm (48.9 MHz at
+       ss_cold), so it stays in signoff/pending.
+     - minor
+     - None. The row keeps the loaded pole in view while the plan's
+       fallback, the pole of the RC load alone (if_pole_rc, 336 MHz at
+       ss_cold), is met.
+     - ifpole at the four corners.
