@@ -39,6 +39,8 @@ Fix
   1.5 fF and bias gate to ground by 2 fF. With the two sides' capacitors
   further apart, the full run gave 9.12 and 5.45 dB at tt and 6.65 and
   2.98 dB at ss_hot.
-- The low-power row at ss_hot stays under 3 dB and is listed in
-  signoff/pending. What is left is the devices' own strips and the Cb plates,
-  which the layout can't remove at the present sizes.
+- What is left is the devices' own strips and the Cb plates, which the
+  layout can't remove at the present sizes. R_L in the load, which stays
+  schematic, went from about 674 to 740 ohm (res_high_po 2.85 by 5.4 um).
+  conv on the extracted core then gave 7.29 dB (high-linearity) and 3.59 dB
+  (low-power) at ss_hot, so both rows keep 0.5 dB over their limits.
