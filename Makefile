@@ -25,7 +25,7 @@ signoff: venv layout
 	done
 
 # once outside CI: each block's shortest bench at the crossings, written to doc/crossings.rst
-crossings: venv
+crossings: venv layout
 	$(PYTHON) crossings/crossings.py -j $(JOBS)
 
 pending:

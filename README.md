@@ -91,13 +91,13 @@ The low end is set by ss_cold, where the duty reaches 56.4 % at 0.35 V. The high
 |---|---|---|
 | lunmix | spice/lunmix.spice | the top |
 | lunmix_core | spice/lunmix_core.spice | transconductor and quad, the drawn core |
-| lunmix_gm | spice/lunmix_gm.spice | M1, M2 (60 um, L 0.18 um), M3, M4 (12 um), Cin 0.6 pF, Cb 2 pF, R_E, R_B |
+| lunmix_gm | spice/lunmix_gm.spice | M1, M2 (60 um, L 0.18 um), M3, M4 (12 um), Cin 0.6 pF, Cb 2 pF, R_E (res_high_po_2p85, about 690 ohm), R_B (res_high_po_0p69, about 24.5 kohm) |
 | lunmix_quad | spice/lunmix_quad.spice | four nfet_01v8_lvt switches, 64 um |
-| lunmix_lobuf | spice/lunmix_lobuf.spice | AC coupling, replica-biased input inverter and tapered chain per phase, idle with both outputs high |
+| lunmix_lobuf | spice/lunmix_lobuf.spice | AC coupling, input inverters biased by one shared replica whose pfet skew spans two lengths, tapered chain per phase, idle with both outputs high |
 | lunmix_load | spice/lunmix_load.spice | R_L about 740 ohm, C_L, PMOS bleed off in low-power mode |
 | lunmix_bias | spice/lunmix_bias.spice | IREF mirror, IB into NB, MODE leg, bleed reference |
 
-The benches are plain ngspice decks in benches/, with the two-tone run as a Python script around ngspice. model/spectrum.py reads ngspice wrdata output and returns tone amplitudes on the frame's grid. The design review is in doc/design_review.rst and the design failures met so far are in doc/failures/.
+The benches are plain ngspice decks in benches/, with the two-tone and mismatch runs as Python scripts around ngspice. model/spectrum.py reads ngspice wrdata output and returns tone amplitudes on the frame's grid. model/netlist.py groups the matched devices of a flattened netlist by their connections, and model/mismatch.py turns the per-copy DC results of the mismatch bench into offsets and spreads. The design review is in doc/design_review.rst and the design failures met so far are in doc/failures/.
 
 ## Layout
 
@@ -133,6 +133,7 @@ make layout  # the drawn core into build/layout
 make sim     # the whole mixer at typical: conversion gain and power in both modes
 make test    # what CI runs: pytest, signoff run on each configuration, then signoff/pending
 make png     # the layout picture, with KLayout's Python in $PYTHON_EXE
+make crossings JOBS=4   # once, outside CI: each block's shortest bench at the crossings, into doc/crossings.rst
 ```
 
 `bash .ci/run` checks the tools, installs the Python packages into build/venv and runs `make test`.
