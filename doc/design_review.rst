@@ -370,16 +370,18 @@ below.
      - startup_idle_mismatch at ss_hot and startup_idle_mismatch_hot at
        ff_cold, 85 C, 1.71 V, 40 samples each.
    * - DR28
-     - startup_mismatch gives no figure for one of its 40 samples at
-       ss_hot, because the final main current of that sample lies more than
-       10 % off nominal (0.910 mA and 0.454 mA) once mismatch adds to the
+     - startup_mismatch gave no figure for one of its 40 samples at
+       ss_hot, because the final main current of that sample lay more than
+       10 % off nominal (0.910 mA and 0.454 mA) once mismatch added to the
        systematic drift.
      - serious
      - None in the bench, because the 10 % window is what tells a dead
-       mixer from a settled one at start-up. The row stands in
-       signoff/pending with its figure, beside imain_hl and imain_lp, which
-       carry the same drift.
-     - startup_mismatch, listed in signoff/pending.
+       mixer from a settled one at start-up. After the LO buffer mend of
+       DR27 every sample at ss_hot prints its figure, but samples at
+       ss_cold and ff_cold still fall outside the window on main current
+       alone, the drift that imain_hl and imain_lp carry in
+       signoff/pending.
+     - startup_mismatch at ss_hot, 40 samples.
    * - DR29
      - The noise estimate would count R_E and R_B twice. Under the kit
        models that the sign-off header loads, the fixed-width res_high_po
