@@ -23,37 +23,74 @@ lunmix is a 2.4 GHz double-balanced active downconversion mixer for the direct-c
 
 ## Results
 
-The figures below come from `signoff run signoff/lunmix.toml` with lunmix_core extracted from its layout (Magic, capacitance only) and the LO buffer, load and bias bank as schematic transistors with junction areas and wire estimates. Each names its bench and the corner of its worst value. The last column repeats the earlier run on the schematic of every block, with the core's wire estimates, as worst and tt. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, R and C high), ss_hot (1.71 V, 85 C, R and C low) and ff_cold (1.89 V, -40 C, R and C low). No model figure exists yet.
+The figures below come from `signoff run signoff/lunmix.toml` on commit 5a71b6d, with lunmix_core extracted from its layout (Magic, capacitance only) and the LO buffer, load and bias bank as schematic transistors with junction areas and wire estimates. signoff prints every row as "on the schematic" because three of the four cells have no layout, but the core in every bench is the extracted one. Each figure names its bench and the corner of its worst value. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, R and C high), ss_hot (1.71 V, 85 C, R and C low) and ff_cold (1.89 V, -40 C, R and C low). No model figure exists yet, so the rows that the specification judges on the model (single-ended and differential IIP2, IIP3, noise figure, agreement) stand in signoff/pending.
 
-| Figure | Limit | Worst | Where | tt | Schematic, worst / tt |
+### Rows of the specification
+
+| Figure | Limit | Worst | Where | tt | Margin |
 |---|---|---|---|---|---|
-| Conversion gain, high-linearity | at least 6 dB | 6.65 dB | conv, ss_hot | 9.12 dB | 7.04 / 9.45 dB |
-| Conversion gain, low-power | at least 3 dB | 2.98 dB, missed | conv, ss_hot | 5.45 dB | 3.45 / 5.84 dB |
-| Power, high-linearity | at most 20 mW | | conv, tt | 10.5 mW | 10.3 mW at tt |
-| Input-device current shift under the blocker, both modes | at most 5 % | 4.15 % | blocker, ss_cold | 2.44 % | 3.41 / 2.12 % |
-| Bias loop phase margin, both modes | at least 45 deg | 88.8 deg | stability, ss_cold | 88.8 deg | 89.1 / 89.1 deg |
-| Start-up after a 1 us supply ramp, LO idle | at most 10 us | 0.99 us | startup, ss_cold | 0.95 us | 0.99 / 0.95 us |
-| Single-ended IIP2, two-tone run, high-linearity | project, at least +25 dBm | | twotone, tt | +29.5 dBm | +30.4 dBm at tt |
-| Single-ended IIP2, two-tone run, low-power | project, at least +20 dBm | | twotone, tt | +22.7 dBm | +23.1 dBm at tt |
-| Single-ended IIP2, R and C high, high-linearity | project, at least +25 dBm | +27.5 dBm | twotone_hc, ss_hot | | +28.5 dBm |
-| Single-ended IIP2, R and C high, low-power | project, at least +20 dBm | +20.2 dBm | twotone_hc, ff_cold | | +20.6 dBm |
-| One-tone floor under the two-tone IM2 | project, at least 20 dB | | twotone, tt | 50.3 dB | 50.7 dB at tt |
-| Main device current, high-linearity | project, 0.95 to 1.05 mA | 0.901 mA, missed | blocker, ss_cold | 0.983 mA | 0.909 / 0.981 mA |
-| Main device current, low-power | project, 0.475 to 0.525 mA | 0.455 mA, missed | blocker, ss_cold | 0.496 mA | 0.461 / 0.496 mA |
-| IF pole with the 2 pF and 10 kohm load | project, at least 60 MHz | 53.1 MHz, missed | ifpole, ss_cold | 58.2 MHz | 53.4 / 58.5 MHz |
-| IF pole of the RC load alone | project, at least 60 MHz | 368 MHz | ifpole, ss_cold | 425 MHz | 381 / 442 MHz |
-| kappa = v(gb)/v(g) at 2.43 GHz | project, at least 0.98 | 0.985 | stability, ff_cold | 0.987 | 0.987 / 0.989 |
+| Conversion gain, high-linearity | at least 6 dB | 7.26 dB | conv, ss_hot | 9.68 dB | 1.26 dB |
+| Conversion gain, low-power | at least 3 dB | 3.57 dB | conv, ss_hot | 6.00 dB | 0.57 dB |
+| Power, high-linearity | at most 20 mW | | conv, tt | 11.1 mW | 8.9 mW |
+| Input-device current shift under the blocker, both modes | at most 5 % | 4.29 % | blocker, ss_cold | 2.45 % | 0.71 % |
+| Bias loop phase margin, both modes | at least 45 deg | 88.8 deg | stability, ss_cold | 88.9 deg | 43.8 deg |
+| Start-up after a 1 us supply ramp, LO idle | at most 10 us | 0.99 us | startup, ss_cold | 0.95 us | 9 us |
 
-Conversion gain and the bias loop at each corner, from the same run on the extracted core:
+The blocker shift is read 40 ns after the blocker starts, inside the bias loop's settling, so it is the conservative reading (design review DR23).
 
-| Corner | gain_hl | gain_lp | Phase margin, HL / LP | kappa, HL / LP | Gate divider v(g)/v(pin), HL |
+### Project targets
+
+| Figure | Target | Worst | Where | tt | Status |
 |---|---|---|---|---|---|
-| tt | 9.12 dB | 5.45 dB | 88.8 / 89.7 deg | 0.987 / 0.987 | 0.795 |
-| ss_cold | 10.29 dB | 6.82 dB | 88.8 / 89.7 deg | 0.988 / 0.988 | 0.814 |
-| ss_hot | 6.65 dB | 2.98 dB | 89.2 / 90.1 deg | 0.985 / 0.985 | 0.774 |
-| ff_cold | 9.42 dB | 5.93 dB | 89.4 / 90.1 deg | 0.985 / 0.985 | 0.769 |
+| Single-ended IIP2, two-tone run, LO static, high-linearity | at least +25 dBm | | twotone, tt | +29.4 dBm | met |
+| Single-ended IIP2, two-tone run, LO static, low-power | at least +20 dBm | | twotone, tt | +22.7 dBm | met |
+| Single-ended IIP2, R and C high, LO static, high-linearity | at least +25 dBm | +27.5 dBm | twotone_hc, ss_hot | | met |
+| Single-ended IIP2, R and C high, LO static, low-power | at least +20 dBm | +20.2 dBm | twotone_hc, ff_cold | | met |
+| Single-ended IIP2, LO buffer running, high-linearity | at least +25 dBm | +26.7 dBm | twotone_lo, ff_cold | | met |
+| Single-ended IIP2, LO buffer running, low-power | at least +20 dBm | +21.2 dBm | twotone_lo, ff_cold | | met |
+| Single-ended IIP2, LO buffer running, R and C high, high-linearity | at least +25 dBm | +24.0 dBm | twotone_lo_hc, ff_cold | | missed |
+| Single-ended IIP2, LO buffer running, R and C high, low-power | at least +20 dBm | +19.3 dBm | twotone_lo_hc, ff_cold | | missed |
+| Single-ended IIP2 under mismatch, mean less 3 sigma of 8 samples, high-linearity | at least +25 dBm (stretch) | +20.0 dBm | twotone_mc, tt | | missed |
+| Single-ended IIP2 under mismatch, mean less 3 sigma of 8 samples, low-power | at least +20 dBm (stretch) | +19.6 dBm | twotone_mc, tt | | missed |
+| One-tone floor under the two-tone IM2 | at least 20 dB | | twotone, tt | 50.4 dB | met |
+| Main device current, high-linearity | 0.95 to 1.05 mA | 0.888 mA | blocker, ss_cold | 0.981 mA | missed |
+| Main device current, low-power | 0.475 to 0.525 mA | 0.448 mA | blocker, ss_cold | 0.495 mA | missed |
+| IF pole with the 2 pF and 10 kohm load | at least 60 MHz | 48.9 MHz | ifpole, ss_cold | 53.5 MHz | missed |
+| IF pole of the RC load alone | at least 60 MHz | 336 MHz | ifpole, ss_cold | 388 MHz | met |
+| kappa = v(gb)/v(g) at 2.43 GHz, both modes | at least 0.98 | 0.985 | stability, ff_cold | 0.987 | met |
+| Lower of LOP and LON with the LO idle, 40 mismatch samples | at least 0.9 of VDD | 1 | startup, ss_hot | | met |
+| The same at fast process, 85 C and 1.71 V | at least 0.9 of VDD | 1 | startup, ff_cold at 85 C and 1.71 V | | met |
+| Start-up settling, 40 mismatch samples | at most 10 us | 0.974 us | startup, ss_hot | | met |
 
-The drawn wiring costs 0.3 to 0.5 dB of gain against the schematic with its estimates (failure note "Gain lost to the drawn wiring"), so low-power gain at ss_hot misses 3 dB by 0.02 dB and stands in signoff/pending. The uncancelled single-ended IIP2 (NB held by a 1 uF shunt in the same bench) is -1.3 dBm in high-linearity mode and -5.1 dBm in low-power mode at tt, so the bias loop buys about 31 dB and 28 dB there. The model rows (single-ended and differential IIP2, IIP3, noise figure, agreement) are not measured yet and stand in signoff/pending.
+The uncancelled single-ended IIP2 (NB held by a 1 uF shunt in the same bench) is -1.3 dBm in high-linearity mode and -5.1 dBm in low-power mode at tt, so the bias loop buys about 31 dB and 28 dB there. With the LO buffer switching the quad, DP stands 0.27 V (high-linearity) to 0.36 V (low-power) above NB at 1.89 V and swings at RF, which the bias devices can't copy, so the LO-driven run at fast and cold with the passives high misses both targets (design review DR26).
+
+The eight mismatch samples of twotone_mc give +24.2 to +30.5 dBm in high-linearity mode and +20.8 to +22.5 dBm in low-power mode. One recorded resizing of the transconductor fingers for matching was not kept (failure note "Larger transconductor fingers for bias-device matching"). The residual IM2 trim is later work.
+
+Conversion gain and the bias loop at each corner, from the same run:
+
+| Corner | gain_hl | gain_lp | Phase margin, HL / LP | T(10 MHz), HL / LP | kappa, HL | Gate divider, HL |
+|---|---|---|---|---|---|---|
+| tt | 9.68 dB | 6.00 dB | 88.9 / 89.8 deg | 25.6 / 20.1 | 0.987 | 0.795 |
+| ss_cold | 10.75 dB | 7.27 dB | 88.8 / 89.8 deg | 22.5 / 18.8 | 0.988 | 0.814 |
+| ss_hot | 7.26 dB | 3.57 dB | 89.2 / 90.2 deg | 22.3 / 18.3 | 0.985 | 0.774 |
+| ff_cold | 10.01 dB | 6.52 dB | 89.4 / 90.2 deg | 27.1 / 22.7 | 0.985 | 0.769 |
+
+### Mismatch spreads
+
+The mismatch bench runs 1000 copies of the matched parts per seed in fixed-seed DC decks at tt, with the extracted core's devices. Seed 1 of the same run gives these sigmas:
+
+| Spread | Sigma |
+|---|---|
+| Main-to-bias current offset, per side | 4.3 to 4.4 % |
+| Main-to-bias gate offset, per side | 3.5 to 3.6 mV |
+| The same over the effective overdrive | 0.022 |
+| gm imbalance between the sides | 1.47 % |
+| R_L imbalance | 1.01 % |
+| R_E and R_B imbalance | 1.13 % and 0.55 % |
+| Switch-pair offset, each pair | 2.3 to 2.4 mV |
+| LO input inverter trip against the replica, each phase | 3.4 to 3.7 mV |
+
+The least idle margin of the LO buffer over the 1000 copies is 10.9 mV, and no copy idles with a phase low. The differential IIP2 of each copy waits for the model.
 
 Wall-clock time of each bench in that run, on the extracted core, two runs at a time (`-j 2`) on a shared 8-core machine, 22 minutes in all and about 34 CPU minutes. The extracted core has every finger as its own device, so each run takes about twice as long as on the schematic.
 
@@ -140,4 +177,4 @@ make crossings JOBS=4   # once, outside CI: each block's shortest bench at the c
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part not built yet. The model, the mismatch and agreement runs, the planted fault that must move a model figure (Cb taken from the pin side of Cin), the full extracted two-tone run as a make target, the crossings run and the datasheet are not built yet. Low-power gain at ss_hot on the extracted core misses 3 dB.
+signoff/pending lists every row that is not met, with its figure, and every part not built yet. The model with its noise estimate, the differential IIP2 over the mismatch copies, the agreement run, the planted fault that must move a model figure (Cb taken from the pin side of Cin), the full extracted two-tone run as a make target and the datasheet are not built yet. The main device current drifts outside its 5 % target at the cold corners, the loaded IF pole stays under 60 MHz, and the LO-driven two-tone run misses at fast, cold and 1.89 V with the passives high.
