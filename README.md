@@ -118,9 +118,9 @@ Wall-clock time of each bench in that run, on the extracted core, two runs at a 
 
 ### LO input
 
-Each LO pin takes a 2.40 GHz sine through 50 ohm, the two pins in antiphase. The buffer works from 0.375 V to 0.75 V of EMF per pin, and the nominal drive is 0.4 V. Over that range each phase's duty stays within 50 to 56 %, LOP and LON cross above mid-rail, no edge is more than 10 % slower than at 0.4 V, and the input gates stay within the rails, at the four locked corners and at the five crossings of the ranges. The figures come from the lorange bench on the schematic, run by `make crossings` on commit 8ffdf30 (Crossings of the ranges, section LO input range).
+Each LO pin takes a 2.40 GHz sine through 50 ohm, the two pins in antiphase. The buffer works from 0.35 V to 0.75 V of EMF per pin, and the nominal drive is 0.4 V. Over that range each phase's duty stays within 50 to 56 %, LOP and LON cross above mid-rail, no edge is more than 10 % slower than at 0.4 V, and the input gates stay within the rails, at the four locked corners and at the five crossings of the ranges. At 0.4 V the duty is 50.7 % (ss_cold) to 54.7 % (ff, 85 C, 1.71 V). The figures come from the lorange bench with the extracted core, run by `make crossings` on commit 5a71b6d (Crossings of the ranges, section LO input range).
 
-The low end is set by ss_cold, where the duty reaches 56.4 % at 0.35 V. The high end is set by fast, hot and 1.71 V with R and C high, where the input gates pass the supply at 0.8 V. The sweep steps are 25 mV from 0.3 V to 0.4 V and 50 mV from 0.7 V to 0.9 V, so each bound is good to one step.
+The low end is set by fast process at 85 C and 1.71 V, and the high end by the same crossing with R and C high, where the input gates pass the supply at 0.8 V. The sweep steps are 25 mV from 0.3 V to 0.4 V and 50 mV from 0.7 V to 0.9 V, so each bound is good to one step.
 
 ## Blocks
 
