@@ -92,18 +92,25 @@ The mismatch bench runs 1000 copies of the matched parts per seed in fixed-seed 
 
 The least idle margin of the LO buffer over the 1000 copies is 10.9 mV, and no copy idles with a phase low. The differential IIP2 of each copy waits for the model.
 
-Wall-clock time of each bench in that run, on the extracted core, two runs at a time (`-j 2`) on a shared 8-core machine, 22 minutes in all and about 34 CPU minutes. The extracted core has every finger as its own device, so each run takes about twice as long as on the schematic.
+### Run time
 
-| Bench | Per corner | Corners |
+`bash .ci/run` on a clean clone of commit 257300e, with the same circuit as the results above, took 16 minutes 41 seconds on 8 cores and about 63 CPU minutes. signoff/lunmix.toml took 12 minutes for its benches and 4 minutes 18 seconds for the planted R_E fault, and signoff/lunmix_core.toml about 10 seconds. Wall-clock time of each bench run in it:
+
+| Bench | Per run | Runs |
 |---|---|---|
-| conv | 49 to 50 s | 4 |
-| blocker | 135 to 147 s | 4 |
-| stability | about 1 s | 4 |
-| startup | 4 to 5 s | 4 |
-| ifpole | about 1 s | 4 |
-| twotone | 310 s | tt |
-| twotone_hc | 302 to 312 s | ss_hot, ff_cold |
-| fault re_too_long (twotone at tt) | 288 s | tt |
+| conv | 48 to 50 s | 4 corners |
+| blocker | 133 to 154 s | 4 corners |
+| stability | about 1 s | 4 corners |
+| startup | 3 to 7 s | 4 corners and 80 mismatch samples |
+| ifpole | about 1 s | 4 corners |
+| twotone | 372 s | tt |
+| twotone_hc | 366 to 377 s | ss_hot, ff_cold |
+| twotone_lo | 192 s | ff_cold |
+| twotone_lo_hc | 195 s | ff_cold |
+| twotone_mc | 103 to 143 s | 8 samples at tt |
+| mismatch | 510 to 516 s | 2 seeds at tt |
+
+The extracted core has every finger as its own device, so each run takes about twice as long as on the schematic.
 
 ## Pins
 
