@@ -27,40 +27,40 @@ The figures below come from `signoff run signoff/lunmix.toml` on commit 5a71b6d,
 
 ### Rows of the specification
 
-| Figure | Limit | Worst | Where | tt | Margin |
-|---|---|---|---|---|---|
-| Conversion gain, high-linearity | at least 6 dB | 7.26 dB | conv, ss_hot | 9.68 dB | 1.26 dB |
-| Conversion gain, low-power | at least 3 dB | 3.57 dB | conv, ss_hot | 6.00 dB | 0.57 dB |
-| Power, high-linearity | at most 20 mW | | conv, tt | 11.1 mW | 8.9 mW |
-| Input-device current shift under the blocker, both modes | at most 5 % | 4.29 % | blocker, ss_cold | 2.45 % | 0.71 % |
-| Bias loop phase margin, both modes | at least 45 deg | 88.8 deg | stability, ss_cold | 88.9 deg | 43.8 deg |
-| Start-up after a 1 us supply ramp, LO idle | at most 10 us | 0.99 us | startup, ss_cold | 0.95 us | 9 us |
+| Figure | Limit | Worst | Where | tt | Margin | Source |
+|---|---|---|---|---|---|---|
+| Conversion gain, high-linearity | at least 6 dB | 7.26 dB | conv, ss_hot | 9.68 dB | 1.26 dB | extracted core |
+| Conversion gain, low-power | at least 3 dB | 3.57 dB | conv, ss_hot | 6.00 dB | 0.57 dB | extracted core |
+| Power, high-linearity | at most 20 mW | | conv, tt | 11.1 mW | 8.9 mW | extracted core |
+| Input-device current shift under the blocker, both modes | at most 5 % | 4.29 % | blocker, ss_cold | 2.45 % | 0.71 % | extracted core |
+| Bias loop phase margin, both modes | at least 45 deg | 88.8 deg | stability, ss_cold | 88.9 deg | 43.8 deg | extracted core |
+| Start-up after a 1 us supply ramp, LO idle | at most 10 us | 0.99 us | startup, ss_cold | 0.95 us | 9 us | extracted core |
 
 The blocker shift is read 40 ns after the blocker starts, inside the bias loop's settling, so it is the conservative reading (design review DR23).
 
 ### Project targets
 
-| Figure | Target | Worst | Where | tt | Status |
-|---|---|---|---|---|---|
-| Single-ended IIP2, two-tone run, LO static, high-linearity | at least +25 dBm | | twotone, tt | +29.4 dBm | met |
-| Single-ended IIP2, two-tone run, LO static, low-power | at least +20 dBm | | twotone, tt | +22.7 dBm | met |
-| Single-ended IIP2, R and C high, LO static, high-linearity | at least +25 dBm | +27.5 dBm | twotone_hc, ss_hot | | met |
-| Single-ended IIP2, R and C high, LO static, low-power | at least +20 dBm | +20.2 dBm | twotone_hc, ff_cold | | met |
-| Single-ended IIP2, LO buffer running, high-linearity | at least +25 dBm | +26.7 dBm | twotone_lo, ff_cold | | met |
-| Single-ended IIP2, LO buffer running, low-power | at least +20 dBm | +21.2 dBm | twotone_lo, ff_cold | | met |
-| Single-ended IIP2, LO buffer running, R and C high, high-linearity | at least +25 dBm | +24.0 dBm | twotone_lo_hc, ff_cold | | missed |
-| Single-ended IIP2, LO buffer running, R and C high, low-power | at least +20 dBm | +19.3 dBm | twotone_lo_hc, ff_cold | | missed |
-| Single-ended IIP2 under mismatch, mean less 3 sigma of 8 samples, high-linearity | at least +25 dBm (stretch) | +20.0 dBm | twotone_mc, tt | | missed |
-| Single-ended IIP2 under mismatch, mean less 3 sigma of 8 samples, low-power | at least +20 dBm (stretch) | +19.6 dBm | twotone_mc, tt | | missed |
-| One-tone floor under the two-tone IM2 | at least 20 dB | | twotone, tt | 50.4 dB | met |
-| Main device current, high-linearity | 0.95 to 1.05 mA | 0.888 mA | blocker, ss_cold | 0.981 mA | missed |
-| Main device current, low-power | 0.475 to 0.525 mA | 0.448 mA | blocker, ss_cold | 0.495 mA | missed |
-| IF pole with the 2 pF and 10 kohm load | at least 60 MHz | 48.9 MHz | ifpole, ss_cold | 53.5 MHz | missed |
-| IF pole of the RC load alone | at least 60 MHz | 336 MHz | ifpole, ss_cold | 388 MHz | met |
-| kappa = v(gb)/v(g) at 2.43 GHz, both modes | at least 0.98 | 0.985 | stability, ff_cold | 0.987 | met |
-| Lower of LOP and LON with the LO idle, 40 mismatch samples | at least 0.9 of VDD | 1 | startup, ss_hot | | met |
-| The same at fast process, 85 C and 1.71 V | at least 0.9 of VDD | 1 | startup, ff_cold at 85 C and 1.71 V | | met |
-| Start-up settling, 40 mismatch samples | at most 10 us | 0.974 us | startup, ss_hot | | met |
+| Figure | Target | Worst | Where | tt | Status | Source | Source |
+|---|---|---|---|---|---|---|---|
+| Single-ended IIP2, two-tone run, LO static, high-linearity | at least +25 dBm | | twotone, tt | +29.4 dBm | met | extracted core | extracted core |
+| Single-ended IIP2, two-tone run, LO static, low-power | at least +20 dBm | | twotone, tt | +22.7 dBm | met | extracted core | extracted core |
+| Single-ended IIP2, R and C high, LO static, high-linearity | at least +25 dBm | +27.5 dBm | twotone_hc, ss_hot | | met | extracted core | extracted core |
+| Single-ended IIP2, R and C high, LO static, low-power | at least +20 dBm | +20.2 dBm | twotone_hc, ff_cold | | met | extracted core | extracted core |
+| Single-ended IIP2, LO buffer running, high-linearity | at least +25 dBm | +26.7 dBm | twotone_lo, ff_cold | | met | extracted core | extracted core |
+| Single-ended IIP2, LO buffer running, low-power | at least +20 dBm | +21.2 dBm | twotone_lo, ff_cold | | met | extracted core | extracted core |
+| Single-ended IIP2, LO buffer running, R and C high, high-linearity | at least +25 dBm | +24.0 dBm | twotone_lo_hc, ff_cold | | missed | extracted core | extracted core |
+| Single-ended IIP2, LO buffer running, R and C high, low-power | at least +20 dBm | +19.3 dBm | twotone_lo_hc, ff_cold | | missed | extracted core | extracted core |
+| Single-ended IIP2 under mismatch, mean less 3 sigma of 8 samples, high-linearity | at least +25 dBm (stretch) | +20.0 dBm | twotone_mc, tt | | missed | extracted core | extracted core |
+| Single-ended IIP2 under mismatch, mean less 3 sigma of 8 samples, low-power | at least +20 dBm (stretch) | +19.6 dBm | twotone_mc, tt | | missed | extracted core | extracted core |
+| One-tone floor under the two-tone IM2 | at least 20 dB | | twotone, tt | 50.4 dB | met | extracted core | extracted core |
+| Main device current, high-linearity | 0.95 to 1.05 mA | 0.888 mA | blocker, ss_cold | 0.981 mA | missed | extracted core | extracted core |
+| Main device current, low-power | 0.475 to 0.525 mA | 0.448 mA | blocker, ss_cold | 0.495 mA | missed | extracted core | extracted core |
+| IF pole with the 2 pF and 10 kohm load | at least 60 MHz | 48.9 MHz | ifpole, ss_cold | 53.5 MHz | missed | extracted core | extracted core |
+| IF pole of the RC load alone | at least 60 MHz | 336 MHz | ifpole, ss_cold | 388 MHz | met | extracted core | extracted core |
+| kappa = v(gb)/v(g) at 2.43 GHz, both modes | at least 0.98 | 0.985 | stability, ff_cold | 0.987 | met | extracted core | extracted core |
+| Lower of LOP and LON with the LO idle, 40 mismatch samples | at least 0.9 of VDD | 1 | startup, ss_hot | | met | extracted core | extracted core |
+| The same at fast process, 85 C and 1.71 V | at least 0.9 of VDD | 1 | startup, ff_cold at 85 C and 1.71 V | | met | extracted core | extracted core |
+| Start-up settling, 40 mismatch samples | at most 10 us | 0.974 us | startup, ss_hot | | met | extracted core | extracted core |
 
 The uncancelled single-ended IIP2 (NB held by a 1 uF shunt in the same bench) is -1.3 dBm in high-linearity mode and -5.1 dBm in low-power mode at tt, so the bias loop buys about 31 dB and 28 dB there. With the LO buffer switching the quad, DP stands 0.27 V (high-linearity) to 0.36 V (low-power) above NB at 1.89 V and swings at RF, which the bias devices can't copy, so the LO-driven run at fast and cold with the passives high misses both targets (design review DR26).
 
@@ -77,7 +77,7 @@ Conversion gain and the bias loop at each corner, from the same run:
 
 ### Mismatch spreads
 
-The mismatch bench runs 1000 copies of the matched parts per seed in fixed-seed DC decks at tt, with the extracted core's devices. Seed 1 of the same run gives these sigmas:
+The mismatch bench runs 1000 copies of the matched parts per seed in fixed-seed DC decks at tt, with the extracted core's devices. Seed 1 of the same run gives these sigmas (extracted core):
 
 | Spread | Sigma |
 |---|---|
