@@ -29,7 +29,7 @@ xcb2b GB2 G2 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * ENVELOPE RETURN
 * R_E about 690 ohm: corner with Cin + Cg near 300 MHz, so the envelope passes well past 100 MHz
-* The drawn fixed-width device extracts 0.16 um longer than drawn; l here is the extracted length.
+* Fixed-width devices, as Magic draws them; l is both the generator's and the extracted length.
 xre1 NR G1 VSS sky130_fd_pr__res_high_po_2p85 l=4.75
 xre2 NR G2 VSS sky130_fd_pr__res_high_po_2p85 l=4.75
 

@@ -36,7 +36,7 @@ The figures below come from `signoff run signoff/lunmix.toml` on commit 5a71b6d,
 | Bias loop phase margin, both modes | at least 45 deg | 88.8 deg | stability, ss_cold | 88.9 deg | 43.8 deg | extracted core |
 | Start-up after a 1 us supply ramp, LO idle | at most 10 us | 0.99 us | startup, ss_cold | 0.95 us | 9 us | extracted core |
 
-The blocker shift is read 40 ns after the blocker starts, inside the bias loop's settling, so it is the conservative reading (design review DR23).
+The blocker shift is read in two 40 ns windows that end 80 ns after the blocker starts, inside the bias loop's settling, so it is the conservative reading (design review DR23).
 
 ### Project targets
 
