@@ -27,7 +27,7 @@ IB_STEP = 1.02        # second operating point, for gm
 SWITCH_TAIL = 1e-3    # each switch pair carries one main device's current
 CROSSING = 0.63       # LO crossing over vdd, as lorange reads it at tt; the chains cross high
 GATE_STEP = 1e-3      # gate difference on a switch pair for its slope
-LOAD_DROP = 0.35      # across R_L, 0.5 mA in about 690 ohm
+LOAD_DROP = 0.35      # across R_L, near its 0.5 mA drop
 GATE_RES_DROP = 0.1   # across R_E and R_B, centred on the gate level
 CAP_FREQUENCY = 1e6
 
@@ -75,7 +75,7 @@ def build_deck(groups, copies, header, gate_level):
                 lines.append(remap(device, mapping, f"b{side}{index}_{k}"))
 
         # resistors and capacitors: a fixed drop, or 1 V ac, across each, a probe at its low end
-        for group, high, low in (("re", "nr", None), ("rb", "nr", None), ("rl", "vdd", None)):
+        for group, high in (("re", "nr"), ("rb", "nr"), ("rl", "vdd")):
             for side in ("p", "n"):
                 parts, _ = groups[f"{group}_{side}"]
                 probe = f"{group}{side}_{k}"
