@@ -28,7 +28,6 @@ def transistor_run(workdir, header, mode, condition):
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    (workdir / ".spiceinit").write_text(twotone.SPICEINIT)
     model_dir = workdir / "model"
     model_dir.mkdir(exist_ok=True)
 

@@ -2,7 +2,6 @@ import argparse
 import csv
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,14 +14,13 @@ from model.mismatch import (MismatchError, batch_header, imbalance, main_bias_of
                             mismatch_off, mismatch_switch, pair_offset, read_raw, slope, spread, vector, worst_low)
 from model.netlist import (NetlistError, bias_ratio, core_groups, flatten, lobuf_groups, load_groups,  # noqa: E402
                            read_subcircuits)
-from model.simulate import ModelError  # noqa: E402
+from model.simulate import ModelError, start, wait  # noqa: E402
 
 COPIES = 1000
 # ngspice's run time grows much faster than the count of kit instances (1000 copies
 # in one deck ran over 10 minutes and took 7 GB), so the copies run in decks of 50,
 # each seeded from the sample's own seed.
 BATCH = 50
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 # BIAS OF THE COPIES, high-linearity mode
 MAIN_CURRENT = 1e-3   # per main device; IB follows from the drawn main to bias width ratio
@@ -236,11 +234,10 @@ def simulate(workdir, groups, header_text, copies, batch, gate_level, ratio):
     except MismatchError as error:
         raise SystemExit(f"mismatch: {error}")
     name = f"mismatch_{batch:02d}"
-    (workdir / f"{name}.sp").write_text(build_deck(groups, copies, header.name, gate_level, 2 * MAIN_CURRENT / ratio))
-    with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit(f"mismatch: ngspice failed, see {name}.log")
+    deck = build_deck(groups, copies, header.resolve(), gate_level, 2 * MAIN_CURRENT / ratio)
+    code, _ = wait(start(workdir, name, deck))
+    if code != 0:
+        raise SystemExit(f"mismatch: ngspice failed, see {name}/{name}.log")
     dc = read_raw(workdir / "dc.raw")[0]
     ac = read_raw(workdir / "ac.raw")[0]
     (workdir / "dc.raw").unlink()
@@ -254,7 +251,6 @@ def nominal_run(workdir, groups, header_text, netlist, gate_level, ratio):
     """The model and one copy of the matched parts at the corner, mismatch off."""
     folder = (workdir / "nominal").resolve()
     folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     # The nominal must not be one of the mismatched samples, so its header has the switch at 0.
     text = mismatch_off(header_text)
     header = folder / "header.spice"
@@ -287,7 +283,6 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    (workdir / ".spiceinit").write_text(SPICEINIT)
     try:
         mismatch_on = mismatch_switch(header_text)
     except MismatchError as error:

@@ -1,17 +1,16 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.simulate import start, wait  # noqa: E402
 from model.spectrum import SpectrumError, iip2_dbm, read_wrdata, tone_amplitudes  # noqa: E402
 
 P_TONE_DBM = -25.0
 F1, F2 = 2.43e9, 2.44e9
 LEAD_IN, FRAME = 50e-9, 100e-9
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 # resistor and capacitor model files of the low corner and their high counterparts
 RESCAP_HIGH = (
@@ -99,16 +98,14 @@ def simulate(workdir, header, name, mode, tones, uncancelled=False, lo=LO_STATIC
     amplitude = [TONE_EMF if tone else 0.0 for tone in tones]
     vectors = ("i(vsp)", "i(vsn)") + tuple(probes)
     deck = DECK.format(
-        name=name, header=header, netlist=os.environ["SIGNOFF_NETLIST"], lo=lo[0], gates=lo[1],
+        name=name, header=Path(header).resolve(), netlist=Path(os.environ["SIGNOFF_NETLIST"]).resolve(), lo=lo[0], gates=lo[1],
         mode_level="{vdd}" if mode == "hl" else "0",
         a1=amplitude[0], a2=amplitude[1], na1=-amplitude[0], na2=-amplitude[1], f1=F1, f2=F2,
         extra=("cshunt nb 0 1u\n" if uncancelled else "") + (DP_HOLD if hold else ""),
         vectors=" ".join(vectors), stop=LEAD_IN + FRAME, out=f"{name}.txt")
-    (workdir / f"{name}.sp").write_text(deck)
-    with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice failed on {name}, see {name}.log")
+    code, _ = wait(start(workdir, name, deck))
+    if code != 0:
+        raise SystemExit(f"ngspice failed on {name}, see {name}/{name}.log")
     time, values = read_wrdata(workdir / f"{name}.txt")
     spectra = []
     for column in range(len(vectors)):
@@ -147,7 +144,6 @@ def main():
                         help="print the RF swing at DP and DN per tone (implied by --dp-quiet)")
     args = parser.parse_args()
     workdir = Path(os.environ["SIGNOFF_DIR"])
-    (workdir / ".spiceinit").write_text(SPICEINIT)
     header = os.environ["SIGNOFF_HEADER"]
     if args.rescap == "high":
         header = high_capacitance_header(header, workdir)

@@ -375,6 +375,7 @@ def run_corner(workdir, header, netlist, modes=MODES):
     unknown = set(modes) - set(MODES)
     if unknown:
         raise ModelError(f"unknown modes {sorted(unknown)}")
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
     nodes = core_nodes(netlist)
 
     # the LO buffer transient runs beside the DC and AC decks
@@ -385,5 +386,5 @@ def run_corner(workdir, header, netlist, modes=MODES):
         levels = {mode: sweep_levels(points[mode]) for mode in MODES}
         run(workdir, "sweeps", sweeps_deck(header, netlist, nodes, levels, points["hl"]["vdd"]))
     finally:
-        finish(workdir, lo)
+        finish(lo)
     return {mode: mode_result(workdir, mode, nodes, points[mode]) for mode in modes}

@@ -1,6 +1,5 @@
 import math
 import re
-import subprocess
 from dataclasses import dataclass, field
 from functools import partial
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 
 from model.mismatch import MismatchError, read_raw
 from model.netlist import NetlistError, flatten, load_groups, read_subcircuits
-from model.simulate import ModelError
+from model.simulate import ModelError, start, wait
 
 F_IF = 25e6
 HARMONICS = (1, 3, 5)        # LO harmonics whose sidebands fold into the IF
@@ -19,7 +18,6 @@ REFERENCE_OHM = 1e3
 SWITCH_GAMMA = 1.0           # taken for the 0.15 um switches; 2/3 holds for long channels
 SOURCE_HALF_OHM = 50
 DECK_FAULT = re.compile(r"^\s*error\b|not a valid .* line", re.IGNORECASE)
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 CONTRIBUTORS = ("main", "bias", "switches", "lobuf", "bleed", "rl", "re", "rb", "source")
 RF_SIDE = ("main", "bias", "re", "rb", "source")
@@ -83,16 +81,13 @@ def bands(f_lo, harmonics=HARMONICS):
 
 def run_deck(workdir, name, text, outputs):
     workdir = Path(workdir)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
     for output in outputs:
         (workdir / output).unlink(missing_ok=True)
-    (workdir / f"{name}.sp").write_text(text)
-    with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise ModelError(f"ngspice failed on deck {name}, see {name}.log")
+    code, log = wait(start(workdir, name, text))
+    if code != 0:
+        raise ModelError(f"ngspice failed on deck {name}, see {name}/{name}.log")
     # ngspice drops a line it can't read with a warning and still exits 0
-    for line in (workdir / f"{name}.log").read_text(errors="replace").splitlines():
+    for line in log.splitlines():
         if DECK_FAULT.search(line):
             raise ModelError(f"ngspice failed on deck {name}: {line.strip()}")
 

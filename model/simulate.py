@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -75,29 +76,55 @@ def core_nodes(netlist):
 
 # RUNNING NGSPICE
 
+@dataclass
+class Deck:
+    name: str
+    workdir: Path
+    folder: Path
+    process: subprocess.Popen
+    log: object
+
+
 def start(workdir, name, text):
-    workdir = Path(workdir)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
-    (workdir / f"{name}.sp").write_text(text)
-    log = open(workdir / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    return name, process, log
+    """ngspice in batch mode on one deck, in a run folder of its own (workdir/name)."""
+    # ngspice reads .spiceinit as it starts, so a folder shared with a deck that is
+    # still starting could hand it a half-written file (a negative Pclm in the LO buffer).
+    workdir = Path(workdir).resolve()
+    folder = workdir / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return Deck(name, workdir, folder, process, log)
 
 
-def finish(workdir, job):
-    name, process, log = job
-    code = process.wait()
-    log.close()
+def wait(deck):
+    """Exit code and log text of a started deck; what it wrote moves up into its workdir."""
+    code = deck.process.wait()
+    deck.log.close()
+    own = {".spiceinit", f"{deck.name}.sp", f"{deck.name}.log"}
+    for path in deck.folder.iterdir():
+        if path.name not in own:
+            path.replace(deck.workdir / path.name)
+    return code, (deck.folder / f"{deck.name}.log").read_text(errors="replace")
+
+
+def finish(deck):
+    code, log = wait(deck)
+    where = f"{deck.name}/{deck.name}.log"
     if code != 0:
-        raise ModelError(f"deck {name}: ngspice exited with {code}, see {name}.log")
+        raise ModelError(f"deck {deck.name}: ngspice exited with {code}, see {where}")
     # ngspice reports some netlist faults and still exits with 0
-    for line in (Path(workdir) / f"{name}.log").read_text().splitlines():
+    for line in log.splitlines():
         if line.lstrip().lower().startswith("error"):
-            raise ModelError(f"deck {name}: {line.strip()} (see {name}.log)")
+            raise ModelError(f"deck {deck.name}: {line.strip()} (see {where})")
 
 
 def run(workdir, name, text):
-    finish(workdir, start(workdir, name, text))
+    finish(start(workdir, name, text))
 
 
 # STRICT READING

@@ -1,3 +1,4 @@
+import os
 import shutil
 from pathlib import Path
 
@@ -5,6 +6,7 @@ import numpy as np
 import pytest
 
 from model.core import lo_figures, operating_points
+from model import simulate
 from model.simulate import ModelError, Nodes, core_nodes, read_grid, read_plot, run
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -157,3 +159,41 @@ def test_lo_with_too_few_periods_fails(tmp_path):
     lop = np.where(TIME < 12e-9, trapezoid(0.53), VDD)
     with pytest.raises(ModelError, match="LOP: [0-9] rising edges, expected over 10"):
         lo_raw(tmp_path, lop, trapezoid(0.53, PERIOD / 2))
+
+
+# RUN FOLDERS
+
+SLOW_DECK = """slow rc
+r1 a 0 1k
+c1 a 0 1n
+i1 0 a pulse(0 1m 0 1n 1n 1u 2u)
+.control
+tran 1n 400u
+echo ngbehavior is $ngbehavior
+.endc
+.end
+"""
+
+
+def test_a_running_deck_keeps_its_spiceinit(tmp_path, monkeypatch):
+    first = simulate.start(tmp_path, "first", SLOW_DECK)
+    init = (Path(os.readlink(f"/proc/{first.process.pid}/cwd")) / ".spiceinit").resolve()
+    written = []
+    write_text = Path.write_text
+
+    def recording(self, *args, **kwargs):
+        written.append(self.resolve())
+        return write_text(self, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "write_text", recording)
+    second = simulate.start(tmp_path, "second", SLOW_DECK)
+    logs = [simulate.wait(deck) for deck in (first, second)]
+    assert init not in written
+    for code, log in logs:
+        assert code == 0
+        assert "ngbehavior is hsa" in log
+
+
+def test_deck_outputs_reach_the_workdir(tmp_path):
+    run(tmp_path, "rc", "rc\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nset filetype=ascii\nwrite rc.raw v(a)\n.endc\n.end\n")
+    assert read_plot(tmp_path / "rc.raw", ["v(a)"], 1)["v(a)"][0] == pytest.approx(1.0)

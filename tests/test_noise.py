@@ -113,7 +113,7 @@ def test_noisy_resistor_gets_nothing_added(tmp_path):
     parts = [placed_resistor("xplain", PLAIN, "rl", ["out", "0"])]
     (sums,), _ = contributions(tmp_path, small_deck("plain", parts), parts, checks, [1e6])
     assert sums == {"rl": pytest.approx(FOUR_KT_27C * 2000, rel=1e-6)}
-    assert "iinj" not in (tmp_path / "plain.sp").read_text()
+    assert "iinj" not in (tmp_path / "plain" / "plain.sp").read_text()
 
 
 def test_kit_fixed_width_resistor_alone_is_silent(tmp_path):
