@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.core import run_corner  # noqa: E402
-from model.differential import copies_iip2, nominal_of, summary  # noqa: E402
+from model.differential import copies_iip2, nominal_of, share_over, summary  # noqa: E402
 from model.mismatch import (MismatchError, batch_header, imbalance, main_bias_offset,  # noqa: E402
                             mismatch_off, mismatch_switch, pair_offset, read_raw, slope, spread, vector, worst_low)
 from model.netlist import (NetlistError, bias_ratio, core_groups, flatten, lobuf_groups, load_groups,  # noqa: E402
@@ -22,8 +22,8 @@ COPIES = 1000
 # each seeded from the sample's own seed.
 BATCH = 50
 
-# BIAS OF THE COPIES, high-linearity mode
-MAIN_CURRENT = 1e-3   # per main device; IB follows from the drawn main to bias width ratio
+# BIAS OF THE COPIES
+MAIN_CURRENT = {"hl": 1e-3, "lp": 0.5e-3}   # per main device; IB follows from the drawn main to bias width ratio
 IB_STEP = 1.02        # second operating point, for gm
 SWITCH_TAIL = 1e-3    # each switch pair carries one main device's current
 CROSSING = 0.63       # LO crossing over vdd, as lorange reads it at tt; the chains cross high
@@ -31,6 +31,9 @@ GATE_STEP = 1e-3      # gate difference on a switch pair for its slope
 LOAD_DROP = 0.35      # across R_L, near its 0.5 mA drop
 GATE_RES_DROP = 0.1   # across R_E and R_B, centred on the gate level
 CAP_FREQUENCY = 1e6
+
+# the specification's single-ended IIP2 limits, against which each copy is counted
+SE_LIMIT_DBM = {"hl": 25.0, "lp": 20.0}
 
 
 # DECK
@@ -48,9 +51,9 @@ def remap(device, mapping, name):
     return device_line(device, name, nets)
 
 
-def build_deck(groups, copies, header, gate_level, ib):
+def build_deck(groups, copies, header, gate_level, ibs):
     lines = [f"mismatch copies {copies[0]} to {copies[-1]} of the matched parts", f".include {header}", ""]
-    lines += ["vdd vdd 0 {vdd}", "iset 0 ctl dc " + repr(ib), "vctl ctl 0 0",
+    lines += ["vdd vdd 0 {vdd}", "iset 0 ctl dc " + repr(ibs["hl"]), "vctl ctl 0 0",
               f"vlob lob 0 {{{CROSSING}*vdd}}", "vdiff loa lob 0",
               f"vif vif 0 {{vdd - {LOAD_DROP}}}",
               f"vgrhi grhi 0 {gate_level + GATE_RES_DROP / 2}", f"vgrlo grlo 0 {gate_level - GATE_RES_DROP / 2}",
@@ -120,10 +123,13 @@ def build_deck(groups, copies, header, gate_level, ib):
                     raise NetlistError(f"{device.name}: unexpected net in {device.nets}")
                 lines.append(device_line(device, f"{node}_{index}", ends))
 
-    # the nested sweep holds the base point, a stepped IB and a stepped switch gate
-    lines += ["", ".options reltol=1e-6 abstol=1e-15 vntol=1e-9", ".control", "set filetype=ascii",
-              f"dc iset {ib!r} {ib * IB_STEP!r} {ib * (IB_STEP - 1)!r} vdiff 0 {GATE_STEP!r} {GATE_STEP!r}",
-              "write dc.raw", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}", "write ac.raw", ".endc", ".end", ""]
+    # each mode's nested sweep holds the base point, a stepped IB and a stepped switch gate
+    # KLU orders the 50 disjoint copies in a fraction of SPARSE's time, with the same figures to 1e-11
+    lines += ["", ".options klu reltol=1e-6 abstol=1e-15 vntol=1e-9", ".control", "set filetype=ascii"]
+    for mode, ib in ibs.items():
+        lines += [f"dc iset {ib!r} {ib * IB_STEP!r} {ib * (IB_STEP - 1)!r} vdiff 0 {GATE_STEP!r} {GATE_STEP!r}",
+                  f"write dc_{mode}.raw"]
+    lines += [f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}", "write ac.raw", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -143,29 +149,44 @@ def sweep_points(dc, ib):
     return find(ib, 0.0), find(ib * IB_STEP, 0.0), find(ib, GATE_STEP)
 
 
-def copy_figures(dc, ac, copies, ratio):
-    base, step, switched = sweep_points(dc, 2 * MAIN_CURRENT / ratio)
+def bias_figures(dc, copies, ratio, mode):
+    """Main and bias devices of every copy at one mode's current."""
+    base, step, _ = sweep_points(dc, 2 * MAIN_CURRENT[mode] / ratio)
+    suffix = "" if mode == "hl" else f"_{mode}"
 
     def current(name, point=base):
         return np.array([vector(dc, f"i({name}_{k})")[point].real for k in copies])
 
-    def voltage(name, point=base):
-        return np.array([vector(dc, f"v({name}_{k})")[point].real for k in copies])
-
     rows = {}
-    gate0, gate1 = voltage("nb"), voltage("nb", step)
+    gate0 = np.array([vector(dc, f"v(nb_{k})")[base].real for k in copies])
+    gate1 = np.array([vector(dc, f"v(nb_{k})")[step].real for k in copies])
     gm = {}
     for side in ("p", "n"):
         main0, main1 = current(f"vm{side}"), current(f"vm{side}", step)
         bias0 = current(f"vb{side}")
         gm[side] = slope(main0, main1, gate0, gate1)
         offset, gate_offset, over_vov = main_bias_offset(main0, bias0, gm[side], ratio)
-        rows[f"imain_{side}_ma"] = 1e3 * main0
-        rows[f"gm_{side}_ms"] = 1e3 * gm[side]
-        rows[f"main_bias_{side}_pct"] = 100 * offset
-        rows[f"main_bias_gate_{side}_mv"] = 1e3 * gate_offset
-        rows[f"main_bias_over_vov_{side}"] = over_vov
-    rows["gm_imbalance_pct"] = 100 * imbalance(gm["p"], gm["n"])
+        rows[f"imain_{side}{suffix}_ma"] = 1e3 * main0
+        rows[f"gm_{side}{suffix}_ms"] = 1e3 * gm[side]
+        rows[f"main_bias_{side}{suffix}_pct"] = 100 * offset
+        rows[f"main_bias_gate_{side}{suffix}_mv"] = 1e3 * gate_offset
+        rows[f"main_bias_over_vov_{side}{suffix}"] = over_vov
+    rows[f"gm_imbalance{suffix}_pct"] = 100 * imbalance(gm["p"], gm["n"])
+    return rows
+
+
+def copy_figures(sweeps, ac, copies, ratio):
+    rows = {}
+    for mode, dc in sweeps.items():
+        rows.update(bias_figures(dc, copies, ratio, mode))
+    dc = sweeps["hl"]
+    base, _, switched = sweep_points(dc, 2 * MAIN_CURRENT["hl"] / ratio)
+
+    def current(name, point=base):
+        return np.array([vector(dc, f"i({name}_{k})")[point].real for k in copies])
+
+    def voltage(name, point=base):
+        return np.array([vector(dc, f"v({name}_{k})")[point].real for k in copies])
 
     for group, drop in (("re", GATE_RES_DROP), ("rb", GATE_RES_DROP), ("rl", LOAD_DROP)):
         values = {side: drop / current(f"v{group}{side}") for side in ("p", "n")}
@@ -200,6 +221,8 @@ SPREADS = [
     ("main_bias_gate_n_mv", "main_bias_gate_offset_n", "mv"),
     ("main_bias_over_vov_p", "main_bias_over_vov_p", ""),
     ("main_bias_over_vov_n", "main_bias_over_vov_n", ""),
+    ("main_bias_gate_p_lp_mv", "main_bias_gate_offset_lp_p", "mv"),
+    ("main_bias_gate_n_lp_mv", "main_bias_gate_offset_lp_n", "mv"),
     ("gm_imbalance_pct", "gm_imbalance", "pct"),
     ("rl_imbalance_pct", "rl_imbalance", "pct"),
     ("re_imbalance_pct", "re_imbalance", "pct"),
@@ -234,44 +257,50 @@ def simulate(workdir, groups, header_text, copies, batch, gate_level, ratio):
     except MismatchError as error:
         raise SystemExit(f"mismatch: {error}")
     name = f"mismatch_{batch:02d}"
-    deck = build_deck(groups, copies, header.resolve(), gate_level, 2 * MAIN_CURRENT / ratio)
+    ibs = {mode: 2 * current / ratio for mode, current in MAIN_CURRENT.items()}
+    deck = build_deck(groups, copies, header.resolve(), gate_level, ibs)
     code, _ = wait(start(workdir, name, deck))
     if code != 0:
         raise SystemExit(f"mismatch: ngspice failed, see {name}/{name}.log")
-    dc = read_raw(workdir / "dc.raw")[0]
-    ac = read_raw(workdir / "ac.raw")[0]
-    (workdir / "dc.raw").unlink()
-    (workdir / "ac.raw").unlink()
-    return copy_figures(dc, ac, copies, ratio)
+    raws = {mode: workdir / f"dc_{mode}.raw" for mode in ibs}
+    raws["ac"] = workdir / "ac.raw"
+    sweeps = {mode: read_raw(path)[0] for mode, path in raws.items()}
+    for path in raws.values():
+        path.unlink()
+    ac = sweeps.pop("ac")
+    return copy_figures(sweeps, ac, copies, ratio)
 
 
 # DIFFERENTIAL IIP2
 
 def nominal_run(workdir, groups, header_text, netlist, gate_level, ratio):
-    """The model and one copy of the matched parts at the corner, mismatch off."""
+    """The model in both modes and one copy of the matched parts at the corner, mismatch off."""
     folder = (workdir / "nominal").resolve()
     folder.mkdir(exist_ok=True)
     # The nominal must not be one of the mismatched samples, so its header has the switch at 0.
     text = mismatch_off(header_text)
     header = folder / "header.spice"
     header.write_text(text)
-    result = run_corner(folder, header, netlist, modes=("hl",))["hl"]
+    results = run_corner(folder, header, netlist)
     parts = simulate(folder, groups, text, [0], 0, gate_level, ratio)
     cin = 1e-15 * float(parts["cin_p_ff"][0] + parts["cin_n_ff"][0]) / 2
-    return result, nominal_of(result, cin)
+    return results, {mode: nominal_of(result, cin) for mode, result in results.items()}
 
 
-def print_iip2(result, nominal, figures):
-    print(f"nominal_iip2_se_hl_dbm = {result.iip2_se_dbm:.2f}")
+def print_iip2(results, nominals, figures, shares):
+    hl, nominal = results["hl"], nominals["hl"]
     print(f"nominal_pair_duty_pct = {100 * nominal.duty:.3f}")
-    print(f"nominal_phase_duty_pct = {100 * result.duty:.2f}")
+    print(f"nominal_phase_duty_pct = {100 * hl.duty:.2f}")
     print(f"nominal_slope_v_per_ns = {1e-9 * nominal.slope:.3f}")
     print(f"nominal_cin_ff = {1e15 * nominal.cin:.1f}")
-    print(f"iip2_diff_hl_dbm = {figures['iip2_diff_dbm']:.2f}")
-    print(f"iip2_diff_hl_median_dbm = {figures['iip2_diff_median_dbm']:.2f}")
-    print(f"iip2_se_mc_hl_mean_dbm = {figures['iip2_se_mean_dbm']:.2f}")
-    print(f"iip2_se_mc_hl_sigma_db = {figures['iip2_se_sigma_db']:.3f}")
-    print(f"iip2_se_mc_hl_3sigma_dbm = {figures['iip2_se_3sigma_dbm']:.2f}")
+    print(f"iip2_diff_hl_dbm = {figures['hl']['iip2_diff_dbm']:.2f}")
+    print(f"iip2_diff_hl_median_dbm = {figures['hl']['iip2_diff_median_dbm']:.2f}")
+    for mode in results:
+        print(f"nominal_iip2_se_{mode}_dbm = {results[mode].iip2_se_dbm:.2f}")
+        print(f"iip2_se_mc_{mode}_mean_dbm = {figures[mode]['iip2_se_mean_dbm']:.2f}")
+        print(f"iip2_se_mc_{mode}_sigma_db = {figures[mode]['iip2_se_sigma_db']:.3f}")
+        print(f"iip2_se_mc_{mode}_3sigma_dbm = {figures[mode]['iip2_se_3sigma_dbm']:.2f}")
+        print(f"iip2_se_mc_{mode}_share_pct = {shares[mode]:.1f}")
 
 
 def main():
@@ -314,14 +343,17 @@ def main():
     # each copy's IIP2 needs mismatch, since a balanced copy has no differential IM2
     if mismatch_on:
         try:
-            result, nominal = nominal_run(workdir, groups, header_text, netlist, args.gate_level, ratio)
-            iip2s = copies_iip2(nominal, rows)
-            figures = summary(iip2s)
+            results, nominals = nominal_run(workdir, groups, header_text, netlist, args.gate_level, ratio)
+            iip2s = {mode: copies_iip2(nominals[mode], rows, mode) for mode in nominals}
+            figures = {mode: summary(values) for mode, values in iip2s.items()}
+            shares = {mode: share_over(values, SE_LIMIT_DBM[mode]) for mode, values in iip2s.items()}
         except (ModelError, MismatchError) as error:
             raise SystemExit(f"mismatch: {error}")
-        rows["iip2_diff_hl_dbm"] = iip2s["iip2_diff_dbm"]
-        rows["iip2_se_p_dbm"] = iip2s["iip2_se_p_dbm"]
-        rows["iip2_se_n_dbm"] = iip2s["iip2_se_n_dbm"]
+        rows["iip2_diff_hl_dbm"] = iip2s["hl"]["iip2_diff_dbm"]
+        for mode, values in iip2s.items():
+            suffix = "" if mode == "hl" else f"_{mode}"
+            rows[f"iip2_se_p{suffix}_dbm"] = values["iip2_se_p_dbm"]
+            rows[f"iip2_se_n{suffix}_dbm"] = values["iip2_se_n_dbm"]
 
     with open(workdir / "copies.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -336,7 +368,7 @@ def main():
     except MismatchError as error:
         raise SystemExit(f"mismatch: {error}")
     if mismatch_on:
-        print_iip2(result, nominal, figures)
+        print_iip2(results, nominals, figures, shares)
 
 
 if __name__ == "__main__":

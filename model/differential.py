@@ -136,8 +136,21 @@ def iip2(p_in_dbm, wanted, im2):
 
 # PER COPY
 
-def copies_iip2(nominal, copies):
-    """Differential and single-ended IIP2 (dBm) of every copy."""
+# Columns read at the mode's own bias. High-linearity columns carry no suffix.
+BIAS_COLUMNS = ("main_bias_gate_p_mv", "main_bias_gate_n_mv", "imain_p_ma", "imain_n_ma", "gm_p_ms", "gm_n_ms",
+                "gm_imbalance_pct")
+
+
+def mode_column(column, mode):
+    if mode == "hl" or column not in BIAS_COLUMNS:
+        return column
+    stem, unit = column.rsplit("_", 1)
+    return f"{stem}_{mode}_{unit}"
+
+
+def copies_iip2(nominal, copies, mode="hl"):
+    """Differential and single-ended IIP2 (dBm) of every copy, in one mode."""
+    copies = {column: copies[mode_column(column, mode)] for column in COLUMNS}
     gm_mean = (copies["gm_p_ms"] + copies["gm_n_ms"]) / 2
     vmm = (copies["imain_p_ma"] - copies["imain_n_ma"]) / gm_mean       # mA / mS = V
     w_p, w_n = effective_offsets(1e-3 * copies["main_bias_gate_p_mv"], 1e-3 * copies["main_bias_gate_n_mv"], vmm)
@@ -189,6 +202,18 @@ def summary(result, rank=RANK):
         "iip2_se_sigma_db": sigma,
         "iip2_se_3sigma_dbm": mean - 3 * sigma,
     }
+
+
+def share_over(result, limit_dbm):
+    """Percentage of copies whose worse single-ended side reaches limit_dbm."""
+    single = np.minimum(result["iip2_se_p_dbm"], result["iip2_se_n_dbm"])
+    return 100 * float(np.mean(single >= limit_dbm))
+
+
+def rank_among(result, value_dbm):
+    """How many copies have a worse single-ended side below value_dbm."""
+    single = np.minimum(result["iip2_se_p_dbm"], result["iip2_se_n_dbm"])
+    return int(np.sum(single < value_dbm))
 
 
 def copies_summary(nominal, path):
