@@ -6,7 +6,7 @@ import numpy as np
 from model import transconductor as tc
 from model.simulate import (CONDITIONS, GRID_BINS, GRID_STEP, LO_FREQUENCY, LOAD_STEP, MODES, REFER_POINTS,
                             REFER_START, REFER_STEP, SWEEP_VECTORS, ModelError, blocks_deck, core_nodes, finish,
-                            lo_deck, read_grid, read_plot, run, start, sweep_plan, sweeps_deck)
+                            lo_deck, loop_probe, read_grid, read_plot, run, start, sweep_plan, sweeps_deck)
 
 REFER_HARMONICS = (1, 3, 5)
 IF_FREQUENCY = 25e6
@@ -106,7 +106,7 @@ def ratio(numerator, denominator):
     return out
 
 
-def transfers(workdir, mode, condition, nodes):
+def transfers(workdir, mode, condition, nodes, probe="nbx"):
     def grid(name, vectors):
         return read_grid(Path(workdir) / f"{mode}_{condition}_{name}.raw", vectors, 0.0, GRID_STEP, GRID_BINS)
 
@@ -115,11 +115,11 @@ def transfers(workdir, mode, condition, nodes):
     env = grid("env", [f"v({g.g1})", f"v({g.g2})", f"v({g.gb1})", f"v({g.gb2})"])
     diff = grid("diff", [f"v({g.dp})", f"v({g.dn})", "v(ifp)", "v(ifn)"])
     cm = grid("cm", [f"v({g.dp})", f"v({g.dn})"])
-    loop_v = read_plot(Path(workdir) / f"{mode}_{condition}_loopv.raw", ["v(nbx)", "v(nr)"], 1)
+    loop_v = read_plot(Path(workdir) / f"{mode}_{condition}_loopv.raw", [f"v({probe})", "v(nr)"], 1)
     loop_i = read_plot(Path(workdir) / f"{mode}_{condition}_loopi.raw", ["i(vprobe)"], 1)
 
     # two-sided probe, as in the stability bench
-    tv = -loop_v["v(nbx)"][0] / loop_v["v(nr)"][0]
+    tv = -loop_v[f"v({probe})"][0] / loop_v["v(nr)"][0]
     injected = -loop_i["i(vprobe)"][0]
     ti = (1 - injected) / injected
     loop = (tv * ti - 1) / (tv + ti + 2)
@@ -313,7 +313,7 @@ def residual_terms(blocks, sides, bias, side, cancelled, uncancelled, static_mai
     return terms
 
 
-def mode_result(workdir, mode, nodes, point):
+def mode_result(workdir, mode, nodes, point, probe="nbx"):
     emf = tc.tone_emf()
     series, residual = device_series(workdir, mode, nodes, point)
     lo = lo_figures(workdir, mode, nodes)
@@ -323,7 +323,7 @@ def mode_result(workdir, mode, nodes, point):
 
     solutions, bare, side_figures, bare_figures, used, swing = {}, {}, {}, {}, {}, {}
     for condition in CONDITIONS:
-        blocks = transfers(workdir, mode, condition, nodes)
+        blocks = transfers(workdir, mode, condition, nodes, probe)
         shift = running_shift if condition == "running" else (0.0, 0.0)
         sides = sides_for(blocks, series, shift)
         solutions[condition] = tc.solve(sides, series["bias"], emf)
@@ -387,4 +387,5 @@ def run_corner(workdir, header, netlist, modes=MODES):
         run(workdir, "sweeps", sweeps_deck(header, netlist, nodes, levels, points["hl"]["vdd"]))
     finally:
         finish(lo)
-    return {mode: mode_result(workdir, mode, nodes, points[mode]) for mode in modes}
+    probe = loop_probe(netlist)
+    return {mode: mode_result(workdir, mode, nodes, points[mode], probe) for mode in modes}

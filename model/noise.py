@@ -31,6 +31,17 @@ INSTANCES = {
     "xlobuf": ("lunmix_lobuf", ["loinp", "loinn", "lop", "lon", "vdd", "0"]),
 }
 
+# the same with NB and NR apart, when the bias bank has its own NR port
+SPLIT_INSTANCES = {**INSTANCES,
+                   "xcore": ("lunmix_core", ["rfp", "rfn", "lop", "lon", "ifp", "ifn", "nb", "nr", "0", "0", "0"]),
+                   "xbias": ("lunmix_bias", ["iref", "mode", "nb", "nr", "vbp", "vdd", "0"])}
+
+
+def instances_for(netlist_text):
+    subcircuits = read_subcircuits(netlist_text)
+    bias = subcircuits.get("lunmix_bias")
+    return SPLIT_INSTANCES if bias and "nr" in bias[0] else INSTANCES
+
 
 @dataclass
 class Switching:
@@ -264,7 +275,7 @@ def place_cells(netlist_text, instances):
         subcircuits = read_subcircuits(netlist_text)
         placed = []
         for instance in instances:
-            cell, connections = INSTANCES[instance]
+            cell, connections = instances_for(netlist_text)[instance]
             if cell not in subcircuits:
                 raise ModelError(f"the netlist has no subcircuit {cell}")
             ports = dict(zip(subcircuits[cell][0], connections))
@@ -352,8 +363,9 @@ def mixer_lines(name, header, netlist, mode, lo, instances):
              "* IF LOAD",
              # The 10 kohm stands for the next stage's input, whose noise is not the mixer's.
              "cout ifp ifn 2p", "rout ifp ifn 10k noisy=0", ""]
+    table = instances_for(Path(netlist).read_text())
     for instance in instances:
-        cell, connections = INSTANCES[instance]
+        cell, connections = table[instance]
         lines.append(f"{instance} {' '.join(connections)} {cell}")
     return lines
 

@@ -74,6 +74,19 @@ def core_nodes(netlist):
     return Nodes(*(prefix + name for name in ("g1", "g2", "gb1", "gb2")))
 
 
+def split_return(netlist):
+    """True when the bias bank has its own NR port, so NB and NR are apart at the top."""
+    subcircuits = read_subcircuits(Path(netlist).read_text())
+    if "lunmix_bias" not in subcircuits:
+        raise ModelError(f"netlist {netlist} has no lunmix_bias")
+    return "nr" in subcircuits["lunmix_bias"][0]
+
+
+def loop_probe(netlist):
+    """The node on the bias bank's side of the loop probe."""
+    return "nrb" if split_return(netlist) else "nbx"
+
+
 # RUNNING NGSPICE
 
 @dataclass
@@ -186,6 +199,8 @@ def _grid_ac(points, start, step):
 def blocks_deck(header, netlist, nodes):
     """S1 and S3: operating point, then the .ac runs of each mode and LO condition."""
     g = nodes
+    probe = loop_probe(netlist)
+    bias_ports = "ib nrb" if probe == "nrb" else "ib"
     grid = _grid_ac(GRID_BINS, 0.0, GRID_STEP)
     loop = _grid_ac(1, LOOP_FREQUENCY, GRID_STEP)
     refer = _grid_ac(REFER_POINTS, REFER_START, REFER_STEP)
@@ -197,7 +212,7 @@ def blocks_deck(header, netlist, nodes):
         ("env", ("ix",), grid, f"v({g.g1}) v({g.g2}) v({g.gb1}) v({g.gb2})"),
         ("diff", ("idp",), grid, f"v({g.dp}) v({g.dn}) v(ifp) v(ifn)"),
         ("cm", ("icp", "icn"), grid, f"v({g.dp}) v({g.dn})"),
-        ("loopv", ("vprobe",), loop, "v(nbx) v(nr)"),
+        ("loopv", ("vprobe",), loop, f"v({probe}) v(nr)"),
         ("loopi", ("iprobe",), loop, "i(vprobe)"),
     ]
     control = ["set filetype=ascii", "op", "let vddlevel = v(vdd)", "set vddvalue = $&vddlevel"]
@@ -242,12 +257,12 @@ vsp sp 0 0
 vsn sn 0 0
 xload ifp ifn vbp vdd 0 lunmix_load
 vib ib nbx 0
-xbias iref mode ib vbp vdd 0 lunmix_bias
+xbias iref mode {bias_ports} vbp vdd 0 lunmix_bias
 
 * LOOP PROBE
 * Series voltage and shunt current injection at the NB and NR join, as in the stability bench.
-vprobe nr nbx dc 0 ac 0
-iprobe 0 nbx dc 0 ac 0
+vprobe nr {probe} dc 0 ac 0
+iprobe 0 {probe} dc 0 ac 0
 
 * INJECTIONS
 ix nbx 0 dc 0 ac 0
@@ -363,6 +378,8 @@ LO_VECTORS = "v(vdd) v(lop) v(lon) v({dp}) v({dn}) v(ifp) v(ifn) i(vsp) i(vsn)"
 def lo_deck(header, netlist, nodes):
     """S4: the LO buffer from the bench's sines, loaded by the biased core, in both modes."""
     vectors = LO_VECTORS.format(dp=nodes.dp, dn=nodes.dn)
+    split = split_return(netlist)
+    join, feed = ("nb nr", "nb nr") if split else ("nb nb", "nb")
     control = ["set filetype=ascii", f"save {vectors}"]
     for mode in MODES:
         if mode == "lp":
@@ -387,11 +404,11 @@ rrfp rfp 0 50
 rrfn rfn 0 50
 cout ifp ifn 2p
 rout ifp ifn 10k
-xcore rfp rfn lop lon ifp ifn nb nb sp sn 0 lunmix_core
+xcore rfp rfn lop lon ifp ifn {join} sp sn 0 lunmix_core
 vsp sp 0 0
 vsn sn 0 0
 xload ifp ifn vbp vdd 0 lunmix_load
-xbias iref mode nb vbp vdd 0 lunmix_bias
+xbias iref mode {feed} vbp vdd 0 lunmix_bias
 
 .options method=gear
 .control
