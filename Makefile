@@ -3,7 +3,7 @@ JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: venv sim test pytest signoff pending crossings twotone-full plots clean layout png
+.PHONY: venv sim test pytest signoff pending crossings twotone-full twotone-mc plots clean layout png
 
 venv: build/venv/.done
 
@@ -33,6 +33,13 @@ TWOTONE_OUT ?= build/twotone_full
 
 twotone-full: venv layout
 	$(PYTHON) crossings/twotone_full.py -j $(JOBS) --out $(TWOTONE_OUT)
+
+# once outside CI: the two-tone bench with the LO running on 8 mismatch samples at tt, each
+# ranked among the mismatch bench's 1000 copies, written to doc/twotone_mc.rst
+TWOTONE_MC_OUT ?= build/twotone_mc
+
+twotone-mc: venv layout
+	$(PYTHON) crossings/twotone_mc.py -j $(JOBS) --out $(TWOTONE_MC_OUT)
 
 # outside CI: the plot and power benches at tt, then the PNGs in doc/plots; MODEL (a signoff sim
 # folder of the model bench) adds its IIP2 and noise plots, MISMATCH (one seed's copies.csv) the histogram

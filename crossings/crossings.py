@@ -86,9 +86,9 @@ def parse_rows(text):
     return verdicts
 
 
-def simulate(benches, corners, jobs, out, label, reuse, config=CONFIG):
+def simulate(benches, corners, jobs, out, label, reuse, config=CONFIG, options=()):
     """Runs signoff sim, or with reuse reads back the last run's log, which must be of the same command."""
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(jobs),
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), *options, "-j", str(jobs),
                "--out", str((out / label).relative_to(ROOT))]
     log = out / f"{label}.log"
     if reuse:
