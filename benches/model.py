@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.core import run_corner  # noqa: E402
+from model.core import inphase_sum, quadrature, run_corner  # noqa: E402
 from model.noise import Switching, noise_figure, report_lines  # noqa: E402
 from model.simulate import ModelError  # noqa: E402
 
@@ -14,10 +14,13 @@ def print_mode(mode, result):
     print(f"iip2_se_{mode}_static_dbm = {result.iip2_se_static_dbm:.2f}")
     print(f"iip2_se_{mode}_dpquiet_dbm = {result.iip2_se_dpquiet_dbm:.2f}")
     print(f"iip2_uncancelled_{mode}_dbm = {result.iip2_uncancelled_dbm:.2f}")
-    for name in TERMS:
-        value = result.terms[name]
-        print(f"term_{mode}_{name}_re = {value.real:.5f}")
-        print(f"term_{mode}_{name}_mag = {abs(value):.5f}")
+    for condition, terms in result.terms.items():
+        for name in TERMS:
+            print(f"term_{mode}_{condition}_{name}_re = {terms[name].real:.5f}")
+            print(f"term_{mode}_{condition}_{name}_mag = {abs(terms[name]):.5f}")
+        print(f"sum_inphase_{mode}_{condition}_pct = {100 * inphase_sum(terms):.3f}")
+        print(f"sum_inphase_{mode}_{condition}_abs_pct = {100 * abs(inphase_sum(terms)):.3f}")
+        print(f"quadrature_{mode}_{condition}_pct = {100 * quadrature(terms):.3f}")
     print(f"loop_gain_{mode}_10mhz = {abs(result.loop_gain):.2f}")
     print(f"fit_rms_{mode}_pct = {100 * max(fit['rms'] for fit in result.fit_residual.values()):.3f}")
     print(f"fit_peak_{mode}_pct = {100 * max(fit['peak'] for fit in result.fit_residual.values()):.3f}")
@@ -38,6 +41,11 @@ def main():
         print(f"iip2_se_hl_dbm = {results['hl'].iip2_se_dbm:.2f}")
         print(f"iip2_se_lp_dbm = {results['lp'].iip2_se_dbm:.2f}")
         print(f"iip3_hl_dbm = {results['hl'].iip3_dbm:.2f}")
+
+        # worst over modes and LO conditions; a negative sum counts by its size
+        cases = [terms for result in results.values() for terms in result.terms.values()]
+        print(f"sum_inphase_worst_pct = {100 * max(abs(inphase_sum(terms)) for terms in cases):.3f}")
+        print(f"quadrature_worst_pct = {100 * max(quadrature(terms) for terms in cases):.3f}")
 
         # DSB noise figure, an estimate from .noise with the LO static (no periodic noise analysis)
         figures = {}

@@ -140,10 +140,19 @@ Printed beside each figure:
   - envelope transfer from gb to g: 1 - v(g)/v(gb) at 10 MHz, complex (R_E
     with the gate capacitance, R_B with Cb);
   - kappa: 1 - kappa(2.43 GHz) conj(kappa(2.44 GHz));
-  - static Vds: 1 - (a2_B / a1_B) / (a2_M / a1_M), at S1's drain levels;
-  - DP swing: - c11 Re(a1_M Zdp) / a2_M, signed, static and running;
+  - static Vds: 1 - (a2_B / a1_B) / (a2_M / a1_M), with M at the
+    condition's drain level (S1's with the LO static, the running mean
+    with the LO running);
+  - DP swing: - c11 Re(a1_M Zdp) / a2_M, signed;
   - their sum beside the full model's residual, to show what the
     first-order split leaves out.
+
+The terms are printed for the LO static and running, each on the worse
+side of its own condition. The systematic in-phase sum is the real part of
+the five terms added up (loop, envelope, kappa, static Vds, DP swing), and
+the quadrature is the loop term's imaginary part. Both go into the project
+rows inphase_sum_hl, inphase_sum and quadrature by their size, because a
+negative sum fails as a positive one does.
 
 3. Differential IIP2 over 1000 draws
 ------------------------------------

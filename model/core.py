@@ -13,6 +13,10 @@ IF_FREQUENCY = 25e6
 LO_HIGH, LO_LOW = 0.9, 0.1     # of vdd, the flat parts of a half-period
 MIN_PERIODS = 10
 
+# RESIDUAL TERMS
+TERM_CONDITIONS = ("static", "running")
+INPHASE_TERMS = ("loop", "envelope", "kappa", "static_vds", "dp_swing")
+
 
 @dataclass
 class ModeResult:
@@ -21,7 +25,7 @@ class ModeResult:
     iip2_se_dpquiet_dbm: float
     iip2_uncancelled_dbm: float        # LO static, gate envelope held at zero
     iip3_dbm: float
-    terms: dict                        # residual terms of the LO running case, fractions of the uncancelled IM2
+    terms: dict                        # per LO condition, residual terms as fractions of the uncancelled IM2
     i1: float                          # A, one tone, main drain current of the worse side
     i2: complex                        # A, 10 MHz, the same side
     di2_dvos: complex                  # A per volt of main-to-bias gate offset
@@ -294,7 +298,8 @@ def sides_for(blocks, series, shift):
     return sides
 
 
-def residual_terms(blocks, sides, bias, side, cancelled, uncancelled, static_main):
+def residual_terms(blocks, sides, bias, side, cancelled, uncancelled):
+    """Residual terms of one LO condition, with the main device at that condition's drain level."""
     main = sides[side].main
     f1, f2 = tc.TONE_BINS
     kappa = blocks["kappa"][side]
@@ -303,14 +308,24 @@ def residual_terms(blocks, sides, bias, side, cancelled, uncancelled, static_mai
         "loop": 1 / (1 + loop),
         "envelope": 1 - blocks["gate_env"][side][tc.IM2_BIN] / blocks["bias_env"][side][tc.IM2_BIN],
         "kappa": 1 - kappa[f1] * np.conj(kappa[f2]),
-        "static_vds": 1 - (bias.a2 / bias.a1) / (static_main.a2 / static_main.a1),
+        "static_vds": 1 - (bias.a2 / bias.a1) / (main.a2 / main.a1),
         "dp_swing": -main.c11 * (main.a1 * blocks["drain_diff"][side][f1]).real / main.a2,
     }
     terms = {name: complex(value) for name, value in terms.items()}
-    terms["sum"] = sum(terms.values())
+    terms["sum"] = sum(terms[name] for name in INPHASE_TERMS)
     terms["full"] = complex(cancelled.currents[side][tc.IM2_BIN] / uncancelled.currents[side][tc.IM2_BIN])
     terms["loop_go_b"] = complex(bias.go / (abs(kappa[f1]) * bias.a1 + bias.go))
     return terms
+
+
+def inphase_sum(terms):
+    """Systematic in-phase sum, the real part of the terms added up, signed."""
+    return terms["sum"].real
+
+
+def quadrature(terms):
+    """The loop term's part in quadrature with the rest, as a magnitude."""
+    return abs(terms["loop"].imag)
 
 
 def mode_result(workdir, mode, nodes, point):
@@ -333,12 +348,16 @@ def mode_result(workdir, mode, nodes, point):
         used[condition] = (blocks, sides)
         swing[condition] = abs(tc.phasor(sides[0].drain * solutions[condition].currents[0], tc.TONE_BINS[0]))
 
+    terms = {}
+    for condition in TERM_CONDITIONS:
+        side = int(np.argmin(side_figures[condition]))
+        terms[condition] = residual_terms(*used[condition], series["bias"], side, solutions[condition],
+                                          bare[condition])
+
     blocks, sides = used["running"]
     running = solutions["running"]
     worse = int(np.argmin(side_figures["running"]))
     main = sides[worse].main
-    terms = residual_terms(blocks, sides, series["bias"], worse, running, bare["running"],
-                           series["pn"[worse]])
     tones = [tc.phasor(tc.spectrum(tc.two_tones(emf)), index) for index in tc.TONE_BINS]
     gate = [blocks["divider"][worse][index] * tones[number] * sides[worse].sign
             for number, index in enumerate(tc.TONE_BINS)]
