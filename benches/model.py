@@ -7,7 +7,7 @@ from model.core import inphase_sum, quadrature, run_corner  # noqa: E402
 from model.noise import Switching, noise_figure, report_lines  # noqa: E402
 from model.simulate import ModelError  # noqa: E402
 
-TERMS = ("loop", "envelope", "kappa", "static_vds", "dp_swing", "sum", "full", "loop_go_b")
+TERMS = ("loop", "envelope", "kappa", "static_vds", "dp_swing", "switch_curve", "sum", "full", "loop_go_b")
 
 
 def print_mode(mode, result):

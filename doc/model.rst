@@ -144,12 +144,18 @@ Printed beside each figure:
     condition's drain level (S1's with the LO static, the running mean
     with the LO running);
   - DP swing: - c11 Re(a1_M Zdp) / a2_M, signed;
+  - switch curvature, LO static only: go_M s2 |a1_M Zdp|^2 / (|s1| a2_M),
+    where s1 and s2 are the slope and curvature of the static pair's
+    current against DP, from the drain sweep's row at S1's level. The pair's
+    nonlinear current lifts DP at the beat by s2 u^2 / |s1|, and the solver
+    carries that lift on the envelope bins;
   - their sum beside the full model's residual, to show what the
     first-order split leaves out.
 
 The terms are printed for the LO static and running, each on the worse
 side of its own condition. The systematic in-phase sum is the real part of
-the five terms added up (loop, envelope, kappa, static Vds, DP swing), and
+the terms added up (loop, envelope, kappa, static Vds, DP swing, switch
+curvature), and
 the quadrature is the loop term's imaginary part. Both go into the project
 rows inphase_sum_hl, inphase_sum and quadrature by their size, because a
 negative sum fails as a positive one does.

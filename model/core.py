@@ -4,18 +4,20 @@ from pathlib import Path
 import numpy as np
 
 from model import transconductor as tc
-from model.simulate import (CONDITIONS, GRID_BINS, GRID_STEP, LO_FREQUENCY, LOAD_STEP, MODES, REFER_POINTS,
-                            REFER_START, REFER_STEP, SWEEP_VECTORS, ModelError, blocks_deck, core_nodes, finish,
-                            lo_deck, read_grid, read_plot, run, start, sweep_plan, sweeps_deck)
+from model.simulate import (CONDITIONS, DRAIN_HIGH, DRAIN_LOW, DRAIN_STEP, GRID_BINS, GRID_STEP, LO_FREQUENCY,
+                            LOAD_STEP, MODES, REFER_POINTS, REFER_START, REFER_STEP, SWEEP_VECTORS, ModelError,
+                            blocks_deck, core_nodes, finish, lo_deck, read_grid, read_plot, run, start, sweep_plan,
+                            sweep_points, sweeps_deck)
 
 REFER_HARMONICS = (1, 3, 5)
 IF_FREQUENCY = 25e6
 LO_HIGH, LO_LOW = 0.9, 0.1     # of vdd, the flat parts of a half-period
 MIN_PERIODS = 10
+PAIR_SPAN = 4                  # gate steps either side of the operating point, about 12 mV at DP
 
 # RESIDUAL TERMS
 TERM_CONDITIONS = ("static", "running")
-INPHASE_TERMS = ("loop", "envelope", "kappa", "static_vds", "dp_swing")
+INPHASE_TERMS = ("loop", "envelope", "kappa", "static_vds", "dp_swing", "switch_curve")
 
 
 @dataclass
@@ -84,6 +86,8 @@ def device_series(workdir, mode, nodes, point):
             what, main[f"v({names[gate]})"].real - point[gate], main[f"v({names[drain]})"].real - point[drain],
             main[f"i({probe})"].real)
         check_centre(what, series[side].i0, point[current])
+        series[f"pair_{side}"] = static_pair(main[f"v({names[drain]})"].real - point[drain], main[f"i({probe})"].real,
+                                             counts["main"])
 
     # NB carries both bias devices
     bias = read_plot(Path(workdir) / f"{mode}_bias.raw", SWEEP_VECTORS["bias"].format(**names).split(),
@@ -93,6 +97,16 @@ def device_series(workdir, mode, nodes, point):
         f"{mode} bias device", gate, bias["v(nbx)"].real - point["nb"], -bias["i(vnbs)"].real / 2)
     check_centre(f"{mode} bias device", series["bias"].i0, point["ib"] / 2)
     return series, residual
+
+
+def static_pair(drain, current, count):
+    """The static pair's current against DP, from the drain sweep's row at the operating level."""
+    rows = drain.reshape(-1, count // sweep_points(DRAIN_LOW, DRAIN_HIGH, DRAIN_STEP))
+    currents = current.reshape(rows.shape)
+    row = int(round(-DRAIN_LOW / DRAIN_STEP))
+    middle = rows.shape[1] // 2
+    window = slice(middle - PAIR_SPAN, middle + PAIR_SPAN + 1)
+    return tc.fit_pair(rows[row, window], currents[row, window])
 
 
 def check_centre(what, fitted, operating):
@@ -284,7 +298,7 @@ def load_figures(workdir, mode, point):
 
 # MODE
 
-def sides_for(blocks, series, shift):
+def sides_for(blocks, series, shift, static_quad):
     sides = []
     for index, side in enumerate("pn"):
         main = series[side].at(shift[index])
@@ -294,7 +308,8 @@ def sides_for(blocks, series, shift):
                              kappa=tc.on_grid(blocks["kappa"][index]),
                              gate_env=tc.on_grid(blocks["gate_env"][index], tc.ENVELOPE_TOP),
                              bias_env=tc.on_grid(blocks["bias_env"][index], tc.ENVELOPE_TOP),
-                             drain=drain, sign=1.0 if side == "p" else -1.0))
+                             drain=drain, sign=1.0 if side == "p" else -1.0,
+                             switch=series[f"pair_{side}"] if static_quad else None))
     return sides
 
 
@@ -310,7 +325,12 @@ def residual_terms(blocks, sides, bias, side, cancelled, uncancelled):
         "kappa": 1 - kappa[f1] * np.conj(kappa[f2]),
         "static_vds": 1 - (bias.a2 / bias.a1) / (main.a2 / main.a1),
         "dp_swing": -main.c11 * (main.a1 * blocks["drain_diff"][side][f1]).real / main.a2,
+        "switch_curve": 0.0,
     }
+    pair = sides[side].switch
+    if pair is not None:
+        terms["switch_curve"] = main.go * pair.a2 * abs(main.a1 * blocks["drain_diff"][side][f1]) ** 2 / (
+            abs(pair.a1) * main.a2)
     terms = {name: complex(value) for name, value in terms.items()}
     terms["sum"] = sum(terms[name] for name in INPHASE_TERMS)
     terms["full"] = complex(cancelled.currents[side][tc.IM2_BIN] / uncancelled.currents[side][tc.IM2_BIN])
@@ -340,7 +360,9 @@ def mode_result(workdir, mode, nodes, point):
     for condition in CONDITIONS:
         blocks = transfers(workdir, mode, condition, nodes)
         shift = running_shift if condition == "running" else (0.0, 0.0)
-        sides = sides_for(blocks, series, shift)
+        # With the LO running the DC sweep's static pair is not the quad's state, and the
+        # transistor record with the LO running agrees without its curvature.
+        sides = sides_for(blocks, series, shift, static_quad=condition != "running")
         solutions[condition] = tc.solve(sides, series["bias"], emf)
         bare[condition] = tc.solve(sides, series["bias"], emf, loop=False)
         side_figures[condition] = [solutions[condition].iip2_dbm(index) for index in range(2)]

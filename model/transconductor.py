@@ -88,6 +88,14 @@ def fit_series(v, u, current):
     return series, {"rms": float(np.sqrt(np.mean(misfit ** 2))), "peak": float(np.max(np.abs(misfit)))}
 
 
+def fit_pair(step, current):
+    """Current of a static switch pair against its source (DP) step, as a series in the step."""
+    coefficients = np.polynomial.polynomial.polyfit(np.asarray(step, float), np.asarray(current, float), 3)
+    if not coefficients[1] < 0:
+        raise ModelError(f"the switch pair's current rises with its source, slope {coefficients[1]:.3g} A/V")
+    return Series(a1=coefficients[1], a2=coefficients[2], a3=coefficients[3], i0=coefficients[0])
+
+
 def checked_fit(what, v, u, current):
     series, misfit = fit_series(v, u, current)
     if not misfit["peak"] <= FIT_TOLERANCE:
@@ -149,6 +157,7 @@ class Side:
     bias_env: np.ndarray    # Zgb = v(gb)/ix
     drain: np.ndarray       # load seen by the main drain, the main device's own go taken out
     sign: float = 1.0       # the side's share of the source EMF
+    switch: Series = None   # static quad pair's current in the DP step, LO static only
 
 
 @dataclass
@@ -174,6 +183,13 @@ def envelope(bins):
     return kept
 
 
+def switch_lift(side, drain):
+    """DP's envelope from the static pair's own curvature, its nonlinear current returned through its gm."""
+    if side.switch is None:
+        return np.zeros(BINS, complex)
+    return envelope(spectrum(side.switch.rest(drain))) / abs(side.switch.a1)
+
+
 def solve(sides, bias, emf, loop=True):
     """Both sides' main currents under two tones; loop=False holds the gates' envelope at zero."""
     rf = spectrum(two_tones(emf))
@@ -192,8 +208,9 @@ def solve(sides, bias, emf, loop=True):
             for index, (side, gate) in enumerate(zip(sides, gates)):
                 total = gate + side.gate_env * injected if loop else gate
                 rest = spectrum(side.main.rest(waveform(total), drains[index]))
-                currents[index] = (side.main.a1 * total + rest) / (1 + side.main.go * side.drain)
-                drains[index] = waveform(-side.drain * currents[index])
+                lift = switch_lift(side, drains[index])
+                currents[index] = (side.main.a1 * total + rest + side.main.go * lift) / (1 + side.main.go * side.drain)
+                drains[index] = waveform(lift - side.drain * currents[index])
         if not all(np.all(np.isfinite(current)) for current in currents):
             raise ModelError(f"the two-tone solution diverged in pass {passes}")
 

@@ -239,3 +239,60 @@ def test_fit_takes_the_quartic_curvature():
     assert series.a2 == pytest.approx(0.04, rel=1e-6)
     assert series.a4 == pytest.approx(2.0, rel=1e-6)
     assert misfit["peak"] < 1e-6
+
+
+# STATIC QUAD PAIR
+
+def test_static_pair_curvature_returns_im2_through_go():
+    # a main device without IM2 of its own: only the pair's curvature under the DP swing,
+    # lifting DP at the beat and reaching the main current through go
+    # Tones a tenth of the bench's, because the DC lift beats with the IM2 lift by 2.5 % at full level.
+    a1, go, pair, emf = 0.012, 3e-4, tc.Series(a1=-0.02, a2=0.15), EMF / 10
+    load = 1 / abs(pair.a1)
+    sides = [side(tc.Series(a1=a1, a2=0.0, go=go), sign, drain=load) for sign in (1.0, -1.0)]
+    for item in sides:
+        item.switch = pair
+    solution = tc.solve(sides, NO_BIAS, emf, loop=False)
+    swing = load * a1 * emf / (1 + go * load)
+    expected = go * pair.a2 * swing ** 2 / (abs(pair.a1) * (1 + go * load))
+    assert tc.phasor(solution.currents[0], tc.IM2_BIN).real == pytest.approx(expected, rel=1e-3)
+
+    # of the other sign with the curvature turned over, and gone without the pair
+    for item in sides:
+        item.switch = tc.Series(a1=pair.a1, a2=-pair.a2)
+    turned = tc.solve(sides, NO_BIAS, emf, loop=False)
+    assert tc.phasor(turned.currents[0], tc.IM2_BIN).real == pytest.approx(-expected, rel=1e-3)
+    for item in sides:
+        item.switch = None
+    assert tc.solve(sides, NO_BIAS, emf, loop=False).amplitude(0, tc.IM2_BIN) < 1e-6 * expected
+
+
+def test_pair_curvature_offsets_the_c11_term_as_the_residual_terms_say():
+    # the DP swing's net IM2 against a cancelling pair: c11 pulls it one way, the pair's curvature the other
+    main = tc.Series(a1=0.012, a2=0.04, go=3e-4, c11=2.3e-3)
+    bias = tc.Series(a1=0.0024, a2=0.008)
+    pair, load = tc.Series(a1=-0.02, a2=0.15), 50.0
+    ideal = -1 / (2 * bias.a1)
+    sides = [side(main, sign, gate_env=ideal, drain=load) for sign in (1.0, -1.0)]
+    quiet = [side(main, sign, gate_env=ideal, drain=0.0) for sign in (1.0, -1.0)]
+    for item in sides:
+        item.switch = pair
+    bare = tc.solve(quiet, bias, EMF, loop=False).currents[0][tc.IM2_BIN]
+    change = (tc.solve(sides, bias, EMF).currents[0][tc.IM2_BIN]
+              - tc.solve(quiet, bias, EMF).currents[0][tc.IM2_BIN]) / bare
+    c11_term = -main.c11 * main.a1 * load / main.a2
+    curve_term = main.go * pair.a2 * (main.a1 * load) ** 2 / (abs(pair.a1) * main.a2)
+    # first order in go and in the swing; without the pair the change would be c11_term alone
+    assert change.real == pytest.approx(c11_term + curve_term, rel=0.1)
+
+
+def test_pair_fit_recovers_a_known_pair():
+    step = np.linspace(-0.012, 0.012, 9)
+    pair = tc.fit_pair(step, 1e-3 - 0.02 * step + 0.15 * step ** 2 - 0.3 * step ** 3)
+    assert (pair.i0, pair.a1, pair.a2, pair.a3) == pytest.approx((1e-3, -0.02, 0.15, -0.3), rel=1e-6)
+
+
+def test_pair_whose_current_rises_with_its_source_fails():
+    step = np.linspace(-0.012, 0.012, 9)
+    with pytest.raises(ModelError, match="rises with its source"):
+        tc.fit_pair(step, 1e-3 + 0.02 * step)
