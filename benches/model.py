@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.core import inphase_sum, quadrature, run_corner  # noqa: E402
-from model.noise import Switching, noise_figure, report_lines  # noqa: E402
+from model.noise import Switching, noise_figures, report_lines  # noqa: E402
 from model.simulate import ModelError  # noqa: E402
 
 TERMS = ("loop", "envelope", "kappa", "static_vds", "dp_swing", "switch_curve", "sum", "full", "loop_go_b")
@@ -48,11 +48,11 @@ def main():
         print(f"quadrature_worst_pct = {100 * max(quadrature(terms) for terms in cases):.3f}")
 
         # DSB noise figure, an estimate from .noise with the LO static (no periodic noise analysis)
-        figures = {}
-        for mode, result in results.items():
-            switching = Switching(t_cross=result.t_cross, period=result.period, gm_sw=result.gm_sw)
-            figures[mode] = noise_figure(workdir, header, netlist, mode, switching)
-            print("\n".join(report_lines(figures[mode], mode)))
+        switchings = {mode: Switching(t_cross=result.t_cross, period=result.period, gm_sw=result.gm_sw)
+                      for mode, result in results.items()}
+        figures = noise_figures(workdir, header, netlist, switchings)
+        for mode, figure in figures.items():
+            print("\n".join(report_lines(figure, mode)))
         print("nf_dsb is an estimate from .noise densities with the LO static, "
               "because ngspice has no periodic noise analysis")
         worse = max(figures, key=lambda mode: figures[mode].nf_dsb_db)

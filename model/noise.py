@@ -446,18 +446,28 @@ def _check_switching(switching):
 
 
 def noise_figure(workdir, header, netlist, mode, switching):
-    """DSB noise figure estimate in mode 'hl' or 'lp': .noise with the LO static, folded by the
-    switching function's weights."""
-    if mode not in ("hl", "lp"):
-        raise ModelError(f"unknown mode {mode!r}")
-    _check_switching(switching)
+    """DSB noise figure estimate in mode 'hl' or 'lp'."""
+    return noise_figures(workdir, header, netlist, {mode: switching})[mode]
+
+
+def noise_figures(workdir, header, netlist, switchings):
+    """DSB noise figure estimates, mode to NoiseResult: .noise with the LO static, folded by each
+    mode's switching function. The resistor kinds do not depend on the mode, so they are checked once."""
+    for mode, switching in switchings.items():
+        if mode not in ("hl", "lp"):
+            raise ModelError(f"unknown mode {mode!r}")
+        _check_switching(switching)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     placed = place_cells(Path(netlist).read_text(), list(INSTANCES))
-    checks = check_resistors(workdir, header, netlist, resistor_kinds(placed), name=f"noise_resistors_{mode}")
+    checks = check_resistors(workdir, header, netlist, resistor_kinds(placed), name="noise_resistors")
     if not checks:
         raise ModelError("the netlist holds no resistor, so the deck's 4kT is unknown")
+    return {mode: mode_noise(workdir, header, netlist, mode, switching, placed, checks)
+            for mode, switching in switchings.items()}
 
+
+def mode_noise(workdir, header, netlist, mode, switching, placed, checks):
     sidebands = bands(1 / switching.period)
     frequencies = [F_IF] + [frequency for _, frequency in sidebands]
 
