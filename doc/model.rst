@@ -249,10 +249,13 @@ differential IIP2 in Python. It prints iip2_diff_hl_dbm.
   at tt against the 100 ns two-tone transient of the extracted core at tt
   (50 ns lead-in, as the twotone bench), both modes, iip2_se_err_db the
   larger difference. The transient runs 150 ns and is read over its last
-  100 ns, the model's own grid. It repeats both with DP held quiet at RF by
-  20 pF from each drain to ground, the model reading Zdp with the same
-  capacitance, and prints the model's change of IIP2 and the transistors'
-  change, in sign and size, beside each other.
+  100 ns, the model's own grid. The same comparison with the LO buffer
+  driving the quad gives iip2_se_lo_err_db, the model's LO-running figure
+  (the one that the binding rows take) against the transient with the LO
+  running, both modes. In high-linearity mode the bench also holds DP quiet
+  at RF by 20 pF from each drain to ground, the model reading Zdp with the
+  same capacitance, and prints the model's change of IIP2 and the
+  transistors' change, in sign and size, beside each other.
 - The third planted fault: Cb taken from the RF pin side of Cin, drawn in
   the layout script and written in the core's schematic together; it must
   move model.iip2_se_hl out of its limit. The two-tone transient puts the
