@@ -3,7 +3,7 @@ JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: venv sim test pytest signoff pending crossings twotone-full plots clean layout png
+.PHONY: venv sim test pytest signoff pending crossings twotone-full model-crossings plots clean layout png
 
 venv: build/venv/.done
 
@@ -33,6 +33,12 @@ TWOTONE_OUT ?= build/twotone_full
 
 twotone-full: venv layout
 	$(PYTHON) crossings/twotone_full.py -j $(JOBS) --out $(TWOTONE_OUT)
+
+# once outside CI: the model bench at the crossings beside the two-tone record, written to doc/model_crossings.rst
+MODEL_CROSSINGS_OUT ?= build/model_crossings
+
+model-crossings: venv layout
+	$(PYTHON) crossings/model_crossings.py -j $(JOBS) --out $(MODEL_CROSSINGS_OUT)
 
 # outside CI: the plot and power benches at tt, then the PNGs in doc/plots; MODEL (a signoff sim
 # folder of the model bench) adds its IIP2 and noise plots, MISMATCH (one seed's copies.csv) the histogram
