@@ -35,14 +35,16 @@ The model fits the static pair's current against DP from the drain sweep's
 row at the operating level (about +-12 mV at DP), and its solver lifts DP
 on the envelope bins by the pair's nonlinear current over |s1| in the LO
 static conditions. The term is printed as switch_curve and counts in the
-in-phase sum. With the same transistor figures, the model now gives +28.49
-and +22.62 dBm with the LO static (errors -0.13 and -0.02 dB), and a
-DP-quiet change of -2.78 and -1.16 dB against the transistors' -2.78 and
--1.04 dB (model at tt on the fix). The uncancelled IIP2 moves from -0.98 to
--1.13 dBm, the transient's figure.
+in-phase sum. The model now gives +28.49 and +22.62 dBm with the LO static,
+0.14 and 0.02 dB under the transient, and a DP-quiet change of -2.78 dB in
+high-linearity mode, the transistors' figure (agree at tt, commit 487efe8).
+The uncancelled IIP2 moves from -0.98 to -1.13 dBm, the transient's figure.
+At the five crossings the LO-static figures lie within 0.25 dB of the
+two-tone record (Model at the crossings, commit 108e4d3).
 
 With the LO running, the pair is not in the state that the sweep measures,
 and the model is left without the term. Its LO-running figure at tt,
-+31.10 dBm, lies within 0.3 dB of the transistor record (+31.36 dBm), so the
-curvature does not seem to act there in the same way. The reason is not
-found, and the agreement bench's LO-running row is what watches it.
++31.10 dBm, lies 0.27 dB under the transient with the LO running, and
+within 1.12 dB of the record at the crossings, so the curvature does not
+seem to act there in the same way. The reason is not found, and the
+agreement bench's LO-running row (model_agreement_lo) watches it.
