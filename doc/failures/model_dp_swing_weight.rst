@@ -45,6 +45,10 @@ two-tone record (Model at the crossings, commit 108e4d3).
 With the LO running, the pair is not in the state that the sweep measures,
 and the model is left without the term. Its LO-running figure at tt,
 +31.10 dBm, lies 0.27 dB under the transient with the LO running, and
-within 1.12 dB of the record at the crossings, so the curvature does not
-seem to act there in the same way. The reason is not found, and the
-agreement bench's LO-running row (model_agreement_lo) watches it.
+within 1.12 dB of the record at the crossings. A scratch DC sweep with one
+switch of the pair on (LOP low) gives the same size of term, +1.69 % and
++1.56 % at tt, so adding it would cost the LO-running figure about 2 dB of
+agreement. The running quad is not the one-switch picture in detail: the
+transient's DP swing at 2.43 GHz is 20.2 mV with the LO running against the
+model's 13.3 mV (agree at tt, commit 487efe8). The reason is not found, and
+the agreement bench's LO-running row (model_agreement_lo) watches it.
