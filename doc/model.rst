@@ -104,7 +104,9 @@ the grid.
                                                    nonlinear current into NB; the
                                                    odd orders cancel between sides
     ve(t)   = Zx * iN                              main gate envelope
-    u(t)    = - Zdp * iM                           DP swing, static or LO running
+    u(t)    = - Zdp * iM + iQ / |s1|               DP swing, static or LO running
+    iQ(t)   = the static pair's series in u, less   LO static only, below 1 GHz
+              its s1 term
     iM(t)   = M's series at (v + ve, u + U0)
 
 The linear parts are solved bin by bin in closed form (the go term of M
