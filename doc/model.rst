@@ -104,7 +104,9 @@ the grid.
                                                    nonlinear current into NB; the
                                                    odd orders cancel between sides
     ve(t)   = Zx * iN                              main gate envelope
-    u(t)    = - Zdp * iM                           DP swing, static or LO running
+    u(t)    = - Zdp * iM + iQ / |s1|               DP swing, static or LO running
+    iQ(t)   = the static pair's series in u, less   LO static only, below 1 GHz
+              its s1 term
     iM(t)   = M's series at (v + ve, u + U0)
 
 The linear parts are solved bin by bin in closed form (the go term of M
@@ -140,10 +142,25 @@ Printed beside each figure:
   - envelope transfer from gb to g: 1 - v(g)/v(gb) at 10 MHz, complex (R_E
     with the gate capacitance, R_B with Cb);
   - kappa: 1 - kappa(2.43 GHz) conj(kappa(2.44 GHz));
-  - static Vds: 1 - (a2_B / a1_B) / (a2_M / a1_M), at S1's drain levels;
-  - DP swing: - c11 Re(a1_M Zdp) / a2_M, signed, static and running;
+  - static Vds: 1 - (a2_B / a1_B) / (a2_M / a1_M), with M at the
+    condition's drain level (S1's with the LO static, the running mean
+    with the LO running);
+  - DP swing: - c11 Re(a1_M Zdp) / a2_M, signed;
+  - switch curvature, LO static only: go_M s2 |a1_M Zdp|^2 / (|s1| a2_M),
+    where s1 and s2 are the slope and curvature of the static pair's
+    current against DP, from the drain sweep's row at S1's level. The pair's
+    nonlinear current lifts DP at the beat by s2 u^2 / |s1|, and the solver
+    carries that lift on the envelope bins;
   - their sum beside the full model's residual, to show what the
     first-order split leaves out.
+
+The terms are printed for the LO static and running, each on the worse
+side of its own condition. The systematic in-phase sum is the real part of
+the terms added up (loop, envelope, kappa, static Vds, DP swing, switch
+curvature), and
+the quadrature is the loop term's imaginary part. Both go into the project
+rows inphase_sum_hl, inphase_sum and quadrature by their size, because a
+negative sum fails as a positive one does.
 
 3. Differential IIP2 over 1000 draws
 ------------------------------------
@@ -234,10 +251,13 @@ differential IIP2 in Python. It prints iip2_diff_hl_dbm.
   at tt against the 100 ns two-tone transient of the extracted core at tt
   (50 ns lead-in, as the twotone bench), both modes, iip2_se_err_db the
   larger difference. The transient runs 150 ns and is read over its last
-  100 ns, the model's own grid. It repeats both with DP held quiet at RF by
-  20 pF from each drain to ground, the model reading Zdp with the same
-  capacitance, and prints the model's change of IIP2 and the transistors'
-  change, in sign and size, beside each other.
+  100 ns, the model's own grid. The same comparison with the LO buffer
+  driving the quad gives iip2_se_lo_err_db, the model's LO-running figure
+  (the one that the binding rows take) against the transient with the LO
+  running, both modes. In high-linearity mode the bench also holds DP quiet
+  at RF by 20 pF from each drain to ground, the model reading Zdp with the
+  same capacitance, and prints the model's change of IIP2 and the
+  transistors' change, in sign and size, beside each other.
 - The third planted fault: Cb taken from the RF pin side of Cin, drawn in
   the layout script and written in the core's schematic together; it must
   move model.iip2_se_hl out of its limit. The two-tone transient puts the
