@@ -37,9 +37,18 @@ foreach level 1 0
     set mode = lp
     alter vmode pwl = [ 0 0 1u 0 ]
   end
-  tran 1n 6u 0 2n uic
-  let ipf = i(vsp)[length(i(vsp)) - 1]
-  let inf = i(vsn)[length(i(vsn)) - 1]
+
+  * Run past the 10 us limit so that a slow start fails the row. The final value
+  * is the mean of the last microsecond, because one last point can hide a
+  * current that is still drifting.
+  tran 20n 12u 0 20n uic
+  let last = length(time) - 1
+  let first = floor(length(time) + 0.5 - mean(time ge 11u)*length(time))
+  let window = time[last] - time[first]
+  let chargep = integ(i(vsp))
+  let chargen = integ(i(vsn))
+  let ipf = (chargep[last] - chargep[first])/window
+  let inf = (chargen[last] - chargen[first])/window
   let nominal = 1e-3
   if $level eq 0
     let nominal = 0.5e-3
@@ -52,7 +61,7 @@ foreach level 1 0
   echo "final_{$mode}_ma = $&ifinal"
 
   * idle LO: the lower of LOP and LON over the last microsecond, over the supply
-  let early = 100*(time lt 5u)
+  let early = 100*(time lt 11u)
   let lopmin = vecmin(v(lop) + early)
   let lonmin = vecmin(v(lon) + early)
   let idle = lopmin
