@@ -57,6 +57,7 @@ foreach level 1 0
   let offn = abs(inf/nominal - 1)
   let outside = (abs(i(vsp)/ipf - 1) gt 0.05) + (abs(i(vsn)/inf - 1) gt 0.05)
   let settle = 1e6*vecmax(time*(outside gt 0))
+  let drifting = vecmax(outside*(time ge 11u))
   let ifinal = 1e3*(ipf + inf)/2
   echo "final_{$mode}_ma = $&ifinal"
 
@@ -73,7 +74,11 @@ foreach level 1 0
   if idle lt idleworst
     let idleworst = idle
   end
-  if (offp gt 0.1) | (offn gt 0.1)
+  * A current that is off nominal but still moving has not started up, so its
+  * settling figure is printed and fails. Only a settled current that is off
+  * nominal gives no figure.
+  let offnominal = (offp gt 0.1) | (offn gt 0.1)
+  if offnominal & (drifting eq 0)
     echo "{$mode}: a final device current is more than 10 % off nominal, no settling figure"
     let missing = 1
   else
