@@ -92,10 +92,13 @@ foreach rising 1 0
   if vecmax(moving*final) gt 0
     let settle = 1e9*(finish - start)
   end
+  * The ratio is rounded to 0.1 %, so that the slow drift of the low-power current
+  * after the LO starts does not count as a dip.
   let dip = lowestp/floorp
   if lowestn/floorn lt dip
     let dip = lowestn/floorn
   end
+  let dip = floor(1000*dip + 0.5)/1000
   let ifinal = 1e3*(finalp + finaln)/2
   echo "final_{$direction}_ma = $&ifinal"
   echo "settle_{$direction}_ns = $&settle"

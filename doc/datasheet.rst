@@ -21,9 +21,9 @@ a 50 uA reference. The bias block tracks the main drains: it draws
 (DP - NB)/R_T (R_T about 10 kohm) out of IB, so the main current holds
 within 5 % while DP moves over the corners.
 
-The IP has no clocked logic. MODE is decoded by transistors (an inverter,
-a transmission gate and pull-ups in the bias block that switch the
-high-linearity leg of the bias source and the bleed reference), so there is
+The IP has no clocked logic. MODE is decoded by transistors (switches and a
+pull-up in the bias block that join the high-linearity leg of the bias source
+to NB and the bleed reference to VBP), so there is
 no RTL, no digital flow and no logic fault. The IP is judged by transistor
 benches under ``signoff`` and, for the rows that the specification judges on
 a model, by the Python model (The model).

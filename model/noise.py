@@ -218,7 +218,7 @@ def _bias_bank(device):
         return "bias"
     if device.kind not in ("nfet", "pfet"):
         return None
-    return "bleed" if {device.nets[0], device.nets[2]} & {"vbp", "blsink"} else "bias"
+    return "bleed" if {device.nets[0], device.nets[2]} & {"vbp", "blref"} else "bias"
 
 
 def _lobuf(device):

@@ -1,10 +1,6 @@
 * lunmix_bias
 .subckt lunmix_bias IREF MODE NB VBP VDD VSS
 
-* MODE INVERTER
-xminvp modeb MODE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xminvn modeb MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 * REFERENCE MIRROR
 * 2 um fingers at L 2 for matching; the 50 uA reference and its copy are equal
 xmnref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
@@ -19,19 +15,29 @@ xmncopy pgate IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 
 xmpref pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xmplp NB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=188 l=4 nf=47 ad=27.84 as=27.84 pd=200.96 ps=200.96
 xmplpt NB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmphl NB pgatehl VDD VDD sky130_fd_pr__pfet_01v8 w=206.5 l=4 nf=46 ad=29.94 as=31.24 pd=220.3 ps=229.8
 
-* high-linearity leg gate: passed in mode 1, pulled to VDD in mode 0
-xmtgn pgatehl MODE pgate VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtgp pgatehl modeb pgate VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhloff pgatehl MODE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* HIGH-LINEARITY LEG
+* The leg mirrors a reference of its own, biased in both modes, and MODE switches
+* its drain. A gate switched between VDD and pgate shared about 10 pC with pgate at
+* each rise of MODE and left the main devices all but off for tens of ns.
+* Reference and copy are sized as for the low-power leg, so the ratio stays 206.5 to 40.
+xmncopyhl pgatehl IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmprefhl pgatehl pgatehl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xmphl hld pgatehl VDD VDD sky130_fd_pr__pfet_01v8 w=206.5 l=4 nf=46 ad=29.94 as=31.24 pd=220.3 ps=229.8
+* The switch has a low threshold and 20 um, because NB stands near 0.86 V at ss_cold
+* in mode 1 and a 10 um switch cut the leg's current by a tenth there. The 15 fF
+* across it gives NB back, as hld rises at turn-off, the charge that the switch
+* takes out of NB. Without it the main current fell 0.1 % under its low-power value.
+xmhlsw NB MODE hld VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xchlsw hld NB sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 
 * BLEED REFERENCE
-* 45 uA into a diode of 8 fingers matching the bleed's 100 at 0.5 mA.
-* In mode 0 the sink is opened and VBP is pulled to VDD, so the bleeds are off.
-xmnbl blsink IREF VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=2 nf=8 ad=2.09 as=2.61 pd=16.72 ps=20.88
-xmnblsw VBP MODE blsink VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmpbl VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=10.44 pd=66.32 ps=79.6
+* 45 uA into a diode of 8 fingers matching the bleed's 100 at 0.5 mA. The diode and
+* its sink stay biased in mode 0, and only VBP is cut off and pulled to VDD. A sink
+* switched off at its drain pulled charge out of IREF and dipped the main current.
+xmnbl blref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=2 nf=8 ad=2.09 as=2.61 pd=16.72 ps=20.88
+xmpbl blref blref VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=10.44 pd=66.32 ps=79.6
+xmnblsw VBP MODE blref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmbloff VBP MODE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DRAIN TRACKING
@@ -46,17 +52,20 @@ xmtrx trx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9
 xrtr trx try VSS sky130_fd_pr__res_high_po w=0.69 l=21.6
 xmtry try pgate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 xmtrb try try VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* low-power leg always on; the high-linearity leg adds 0.8 of it through a MODE switch
+* The low-power leg is always on. The high-linearity leg adds 0.8 of it and sinks from
+* hld, so it switches together with its IB leg. A MODE switch of its own turned on
+* earlier in the edge and dipped NB.
 xmtrlp NB try VSS VSS sky130_fd_pr__nfet_01v8 w=4.28 l=0.5 nf=1 ad=1.241 as=1.241 pd=9.14 ps=9.14
-xmtrhl nbtr try VSS VSS sky130_fd_pr__nfet_01v8 w=3.42 l=0.5 nf=1 ad=0.992 as=0.992 pd=7.42 ps=7.42
-xmtrsw2 NB MODE nbtr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtrhl hld try VSS VSS sky130_fd_pr__nfet_01v8 w=3.42 l=0.5 nf=1 ad=0.992 as=0.992 pd=7.42 ps=7.42
 
 * WIRE ESTIMATES
 cwnb NB VSS 10f
 cwref IREF VSS 20f
 cwgate pgate VSS 15f
+cwgatehl pgatehl VSS 15f
+cwhld hld VSS 10f
 cwvbp VBP VSS 20f
+cwblref blref VSS 5f
 cwtr try VSS 10f
 cwtrx trx VSS 10f
-cwtrhl nbtr VSS 5f
 .ends lunmix_bias
