@@ -61,9 +61,16 @@ With the last change the modestep bench reads a dip ratio of 1.000 both ways
 at all four corners, and the settling figure is 4.9 ns at ss_cold and 28 to
 33 ns at tt, ff_cold and ss_hot. There the leg's channel charge, released
 onto pgatehl as the leg leaves triode, lifts the current more than 5 % over
-its final value for that long. The blocker bench gives 1.003 mA and
-0.496 mA at tt as before, and conv gives 11.54 mW in high-linearity mode at tt
-(11.45 mW before).
+its final value for that long.
+
+The other rows hold on commit 255d2eb (`signoff sim signoff/lunmix.toml`
+with the bench and corner named):
+
+- blocker at tt gives 1.003 mA and 0.496 mA per main device, as before
+- blocker at ss_cold gives 0.960 mA and 0.482 mA, the high-linearity current
+  0.5 % under its 0.965 mA before
+- conv at tt gives 11.54 mW in high-linearity mode (11.45 mW before)
+- startup, stability and ifpole at the four corners read as before
 
 The price is standing current in low-power mode. The high-linearity
 reference (50 uA), the bleed reference (45 uA) and the tracking sink leg,
