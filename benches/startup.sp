@@ -37,9 +37,18 @@ foreach level 1 0
     set mode = lp
     alter vmode pwl = [ 0 0 1u 0 ]
   end
-  tran 1n 6u 0 2n uic
-  let ipf = i(vsp)[length(i(vsp)) - 1]
-  let inf = i(vsn)[length(i(vsn)) - 1]
+
+  * Run past the 10 us limit so that a slow start fails the row. The final value
+  * is the mean of the last microsecond, because one last point can hide a
+  * current that is still drifting.
+  tran 20n 12u 0 20n uic
+  let last = length(time) - 1
+  let first = floor(length(time) + 0.5 - mean(time ge 11u)*length(time))
+  let window = time[last] - time[first]
+  let chargep = integ(i(vsp))
+  let chargen = integ(i(vsn))
+  let ipf = (chargep[last] - chargep[first])/window
+  let inf = (chargen[last] - chargen[first])/window
   let nominal = 1e-3
   if $level eq 0
     let nominal = 0.5e-3
@@ -48,11 +57,12 @@ foreach level 1 0
   let offn = abs(inf/nominal - 1)
   let outside = (abs(i(vsp)/ipf - 1) gt 0.05) + (abs(i(vsn)/inf - 1) gt 0.05)
   let settle = 1e6*vecmax(time*(outside gt 0))
+  let drifting = vecmax(outside*(time ge 11u))
   let ifinal = 1e3*(ipf + inf)/2
   echo "final_{$mode}_ma = $&ifinal"
 
   * idle LO: the lower of LOP and LON over the last microsecond, over the supply
-  let early = 100*(time lt 5u)
+  let early = 100*(time lt 11u)
   let lopmin = vecmin(v(lop) + early)
   let lonmin = vecmin(v(lon) + early)
   let idle = lopmin
@@ -64,7 +74,11 @@ foreach level 1 0
   if idle lt idleworst
     let idleworst = idle
   end
-  if (offp gt 0.1) | (offn gt 0.1)
+  * A current that is off nominal but still moving has not started up, so its
+  * settling figure is printed and fails. Only a settled current that is off
+  * nominal gives no figure.
+  let offnominal = (offp gt 0.1) | (offn gt 0.1)
+  if offnominal & (drifting eq 0)
     echo "{$mode}: a final device current is more than 10 % off nominal, no settling figure"
     let missing = 1
   else
