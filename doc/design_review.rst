@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was read by reviewers who had only the specification and the plan,
-each working concrete cases through it. Every finding below was fixed in the
-plan or in the circuit, and each names the bench or the pending key that
-covers it. Benches are those of signoff/lunmix.toml. Pending keys are those
+each working concrete cases through it. Each finding below names the fix made
+in the plan or in the circuit, or the later work that will make it, and the
+bench, test or pending key that covers it. Benches are those of signoff/lunmix.toml. Pending keys are those
 of signoff/pending.
 
 Plan review
@@ -651,3 +651,137 @@ differential IIP2, power and noise were found sound.
      - minor
      - The crossings run and the full two-tone record hold it.
      - make crossings; make twotone-full
+
+Review of the landed circuit and the robust-cancellation plan
+-------------------------------------------------------------
+
+The landed netlists, benches and documents were read against the plan's
+section "Robust cancellation", and the flaky CI run on fe53202 was traced.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR55
+     - The model's start() rewrote .spiceinit in its run folder as each deck
+       started, while the LO deck started just before could still be reading
+       it. Run with an empty .spiceinit, the LO deck at tt stops with "Pclm =
+       -0.0569856 is not positive", the failure of the CI run on fe53202.
+     - serious
+     - Every ngspice process runs in a folder of its own, with its
+       .spiceinit written before the process starts. The cause is in the
+       failure note "LO buffer deck stopped once on a negative Pclm", and the
+       pending row of that run is gone.
+     - test_a_running_deck_keeps_its_spiceinit and
+       test_deck_outputs_reach_the_workdir; CI
+   * - DR56
+     - The start-up bench ran 6 us and took its final value at 6 us, so it
+       could never print a settling time over the 10 us limit.
+     - serious
+     - The bench runs 12 us and takes each final current as its mean over
+       the last microsecond. A current still moving at the end prints the
+       whole run as its settling time. The planted fault iref_gate_decap
+       (1.3 nF of MOS decoupling on the reference mirror gate) settles in
+       17 to 19 us and prints 12 us at every corner.
+     - startup at the four corners; the fault iref_gate_decap
+   * - DR57
+     - The agreement row compared only the LO-static case. At the five
+       crossings the model's LO-static figure was up to 4.8 dB optimistic,
+       because it weighed the DP swing about twice what the DP-quiet runs
+       showed.
+     - serious
+     - The model lacked the curvature of the static quad pair, which lifts
+       DP at the beat under the DP swing (failure note "Model weighs the DP
+       swing twice"). With that term the LO-static difference at tt fell
+       from 2.49 to 0.14 dB. agree also prints the LO-running difference
+       as the project row model_agreement_lo.
+     - agree (model_agreement, model_agreement_lo) at tt; make
+       model-crossings, recorded in "Model at the crossings"
+   * - DR58
+     - The mismatch comparison set LO-running model copies against LO-static
+       transistor samples, and judged eight samples by their mean less three
+       sigma.
+     - moderate
+     - The mismatch bench computes each copy's single-ended IIP2 in both
+       modes with the LO running and prints the share of the 1000 copies
+       over +25 dBm and +20 dBm (rows mc_share_hl, mc_share_lp). The
+       two-tone samples run with the LO running under make twotone-mc, each
+       ranked among the copies. The LO-static twotone_mc bench and its
+       stretch rows left CI.
+     - mismatch (mc_share_hl, mc_share_lp); make twotone-mc, recorded in
+       "Two-tone runs under mismatch"
+   * - DR59
+     - MODE 0 to 1 shared the charge of the high-linearity leg's gate, held
+       at VDD in mode 0, with the mirror gate. At ss_cold with the LO running
+       the main current fell from 0.48 mA to 2 uA and took 200 ns to
+       recover.
+     - moderate
+     - The high-linearity leg mirrors a reference of its own, biased in both
+       modes, and MODE switches its drain. Its tracking sink switches with
+       it, and the bleed reference stays biased. The dip ratio is 1.000 both
+       ways at the four corners (failure note "Main current dip at a MODE
+       step").
+     - modestep (mode_settle, mode_dip) at the four corners
+   * - DR60
+     - The README and the datasheet repeated each other and disagreed on
+       about a dozen figures, and two notes named a person's action or the
+       workplace's copy of a paper.
+     - moderate
+     - The README is the front page with one results table naming its run,
+       and the datasheet holds the rest, each figure once. Plots draw their
+       limits and name their mode, and the layout picture has a scale bar.
+     - reading the README and the datasheet
+   * - DR61
+     - A level shift that drives NR from NB adds a pole at 1/(2 pi (R_E +
+       r_out)(Cin + Cg)). With a 100 ohm follower at ss_cold it falls near
+       248 MHz, and 60 deg of margin then leaves a quadrature term of 6 %.
+     - serious
+     - Cin + Cg stays the dominant integrator with no capacitor on NB. A
+       resistor shift must keep its pole with NB's capacitance above 1 GHz.
+       The drain-replica cure was weighed with this bound (design note
+       "Robust cancellation").
+     - stability at ss_cold and ff_cold, both modes, for each weighed cure
+   * - DR62
+     - A load trim scales only the common-mode IM2 and leaves the LO pairs'
+       share term. A 3 mV input-inverter trip offset moves a phase's duty by
+       about 0.27 %, so after a perfect load trim the worst 1 % of copies
+       lands near +68 dBm.
+     - serious
+     - The trimmed copies will carry the mismatch of every LO stage, and a
+       second axis on the share is added only where the model shows the
+       share term setting the worst copies. This is the differential trim
+       work, which follows the robust cancellation.
+     - the mismatch bench with the trim, and the .ac common-mode bench of
+       the trim (both to be built)
+   * - DR63
+     - Four in-phase terms each under 1 % can add to 2.5 %, and with 2 % of
+       mismatch a sigma only 83 % of copies would then pass +25 dBm.
+     - moderate
+     - The budget is the systematic in-phase sum, printed by the model in
+       both LO conditions and both modes beside the quadrature, with the
+       share of copies over the limits from the mismatch bench.
+     - model (inphase_sum_hl, inphase_sum, quadrature) at the four corners;
+       mismatch (mc_share_hl, mc_share_lp)
+   * - DR64
+     - In power-down the bias resistor joins the LO buffer's replica to the
+       clamped input, so with only an NMOS foot switch the replica PMOS stays
+       diode-connected and draws about 1.2 V/R per chain.
+     - moderate
+     - The replica will be cut on the side opposite the clamp, as part of
+       the power-down work, which follows the differential trim.
+     - the power-down bench (to be built)
+   * - DR65
+     - 96 CPU-minutes took about 48 minutes on two cores, and the change adds
+       benches.
+     - moderate
+     - The LO-static twotone_mc bench (about 16 CPU-minutes) left CI for a
+       recorded make target, the mismatch copies run with KLU, the start-up
+       bench takes 20 ns steps, and agree holds DP quiet in one mode only.
+       The README lists each bench's CPU time from the final run.
+     - the README's table of bench CPU times
+

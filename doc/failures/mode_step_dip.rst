@@ -1,5 +1,5 @@
 Main current dip at a MODE step
-==============================
+===============================
 
 The modestep bench steps MODE from 0 to 1 and back with 1 ns edges while the
 LO runs, and reads each main device current as a running mean over one LO
