@@ -1,6 +1,7 @@
 """Generates doc/lunmix_core_layout.png from the built GDS (make layout first)."""
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 GDS = "build/layout/lunmix_core.gds"
@@ -22,6 +23,19 @@ LAYERS = [
     ((71, 20), 0xc040c0, "met4"),
 ]
 
+# LABELS
+# Text and the point it names, in um; the text sits at the arrow's tail
+LABELS = [
+    ("R_B", (20.0, 80.0), (76.0, 80.0)),
+    ("R_E", (18.0, 41.0), (76.0, 64.0)),
+    ("Cin", (56.0, 46.0), (76.0, 46.0)),
+    ("Cb", (60.0, 21.0), (76.0, 21.0)),
+    ("M1 to M4, common centroid", (28.0, 1.0), (76.0, 1.0)),
+    ("switching quad", (30.0, -11.0), (76.0, -11.0)),
+]
+SCALE_UM = 10.0
+VIEW = (-42.0, -26.0, 100.0, 94.0)     # um, room for the labels on the right
+
 
 def render(gds, png, width, height):
     view = lay.LayoutView()
@@ -39,11 +53,41 @@ def render(gds, png, width, height):
         props.dither_pattern = 5
         props.transparent = False
         view.insert_layer(view.end_layers(), props)
-    view.zoom_fit()
+    add_labels(view, lay)
+    view.zoom_box(lay_box(*VIEW))
     view.save_image(png, width, height)
+
+
+def add_labels(view, lay):
+    view.set_config("ruler-color", "#000000")
+    for text, point, tail in LABELS:
+        arrow = lay.Annotation()
+        arrow.p1 = klayout_point(*tail)
+        arrow.p2 = klayout_point(*point)
+        arrow.style = lay.Annotation.StyleArrowEnd
+        arrow.outline = lay.Annotation.OutlineDiag
+        arrow.fmt = text
+        arrow.main_position = lay.Annotation.PositionP1
+        view.insert_annotation(arrow)
+
+    bar = lay.Annotation()
+    bar.p1 = klayout_point(-35.0, -21.0)
+    bar.p2 = klayout_point(-35.0 + SCALE_UM, -21.0)
+    bar.style = lay.Annotation.StyleRuler
+    bar.outline = lay.Annotation.OutlineDiag
+    bar.fmt = f"{SCALE_UM:g} um"
+    view.insert_annotation(bar)
+
+
+def klayout_point(x, y):
+    return db.DPoint(x, y)
+
+
+def lay_box(left, bottom, right, top):
+    return db.DBox(left, bottom, right, top)
 
 
 if __name__ == "__main__":
     gds = sys.argv[1] if len(sys.argv) > 1 else GDS
     png = sys.argv[2] if len(sys.argv) > 2 else PNG
-    render(gds, png, 1000, 1100)
+    render(gds, png, 1000, 850)
