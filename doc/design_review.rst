@@ -35,7 +35,7 @@ Plan review
      - No capacitor on NB. Cin sized with Cg. The two-tone bench prints the
        uncancelled IIP2 beside the cancelled one.
      - stability (T at 10 MHz, both modes), twotone and twotone_hc. The model
-       rows wait under lunmix:spec:iip2_se_hl and lunmix:spec:iip2_se_lp.
+       rows iip2_se_hl and iip2_se_lp.
    * - DR3
      - The bleed went into triode at the low-resistance corners in
        low-power mode and shunted R_L.
@@ -68,7 +68,7 @@ Plan review
      - Single-ended IIP2 is read at one transconductor output current. The
        two-tone run has a 50 ns lead-in before its 100 ns frame.
      - twotone (with its one-tone floor), the spectrum reader's onset test.
-       The agreement row waits under lunmix:spec:model_agreement.
+       The agreement row model_agreement.
    * - DR7
      - R_B*Cb of 1 us needs about 1 Mohm of poly with large end capacitance,
        so kappa falls and blocker settling outgrows CI.
@@ -82,8 +82,8 @@ Plan review
      - moderate
      - M1 at L 0.18 um. The switches are low-threshold devices so that DP
        sits close to NB at every corner.
-     - twotone, which carries the real DP swing. The model's Vds terms wait
-       under the pending key model.
+     - twotone, which carries the real DP swing. The model's Vds terms are in
+       the model bench.
    * - DR9
      - At ss_cold the switch source sits near 0.76 V, and a mid-rail LO
        crossing can collapse the common-source node.
@@ -192,7 +192,7 @@ these figures on the schematic and reported the faults below.
      - moderate
      - The DP term is carried as a signed entry. The model must take DP's RF
        swing and DC level and be checked against a run with DP held quiet.
-     - Pending keys model and lunmix:spec:model_agreement.
+     - The model bench and the row model_agreement.
    * - DR16
      - Main device current is 7 % low at ss_cold and 7 % high at ff_cold in
        low-power mode, outside the 5 % target, which leaves the start-up
@@ -200,7 +200,7 @@ these figures on the schematic and reported the faults below.
      - minor
      - Recorded in doc/failures with its cause. Pinning the main Vds to NB
        would remove the term that DR15 depends on, so none is made yet.
-     - imain_hl, imain_lp, listed in signoff/pending where missed.
+     - imain_hl, imain_lp.
    * - DR17
      - Cb drawn as one 31.6 um square is beyond the kit generator's 30 um
        limit, so the drawn value would be 10 % low.
@@ -251,7 +251,7 @@ are from those runs.
        schematic carries the extracted length. The noise estimate must add
        4kTR for each of them.
      - lvs of lunmix_core. Every bench of signoff/lunmix.toml at the four
-       corners. The noise term waits under the pending key model.
+       corners. The noise term is the model bench's (nf_dsb).
    * - DR21
      - Mismatch spreads the cancellation. Four fixed-seed samples of twotone
        at tt gave +24.0 to +29.4 dBm in high-linearity mode and +19.5 to
@@ -317,7 +317,7 @@ are from those runs.
      - moderate
      - No change in the circuit. The noise estimate carries the bleed as a
        term of its own.
-     - The stretch row nf_dsb, waiting under the pending key model.
+     - The stretch row nf_dsb.
 
 Review of the changed plan, drawn core
 --------------------------------------
@@ -347,8 +347,8 @@ below.
      - serious
      - The two-tone run takes the LO buffer as an option, and two benches
        run it at ff_cold with its own passives and with them high, as
-       project rows. The high-capacitance case misses and stands in
-       signoff/pending. No circuit change is made yet. A bias leg that sees
+       project rows. The high-capacitance case missed at first
+       (twotone_lo_hc_iip2_hl and twotone_lo_hc_iip2_lp). No circuit change is made yet. A bias leg that sees
        the main device's drain voltage does not fit under a diode-connected
        bias device, and a wider quad loads the buffer. The model must take
        DP's swing from runs with the LO switching.
@@ -379,8 +379,7 @@ below.
        mixer from a settled one at start-up. After the LO buffer mend of
        DR27 every sample at ss_hot prints its figure, but samples at
        ss_cold and ff_cold still fall outside the window on main current
-       alone, the drift that imain_hl and imain_lp carry in
-       signoff/pending.
+       alone, the drift that imain_hl and imain_lp carry.
      - startup_mismatch at ss_hot, 40 samples.
    * - DR29
      - The noise estimate would count R_E and R_B twice. Under the kit
@@ -391,13 +390,13 @@ below.
      - The noise estimate adds 4kTR only for a resistor that .noise shows
        silent under the same header, and its test runs under that header.
        DR20's figure stands for the models read on their own.
-     - The stretch row nf_dsb, under the pending key model.
+     - The stretch row nf_dsb.
    * - DR30
      - if_pole_loaded can't be met with R_L at 740 ohm (48.9 MHz at
        ss_cold), so it stays in signoff/pending.
      - minor
      - None. The row keeps the loaded pole in view while the plan's
-       fallback, the pole of the RC load alone (if_pole_rc, 336 MHz at
+       fallback, the pole of the RC load alone (if_pole_rc, 338 MHz at
        ss_cold), is met.
      - ifpole at the four corners.
 

@@ -9,7 +9,7 @@ reads like the equations below. Every figure it prints comes from block
 simulations that its bench runs at the same corner, through the sign-off
 header and netlist, so the drawn core is simulated extracted.
 
-Names: M (main device M1 or M2), B (bias device M3 or M4, one fifth of M),
+Names: M (main device M1 or M2), B (bias device M3 or M4, 12.84 um against M's 60 um),
 g (main gate), gb (bias gate), NB (bias drains), NR (the R_E and R_B
 side, joined to NB at the top), DP (main drain under the quad).
 
@@ -192,12 +192,12 @@ offset and each LO phase's trip offset. Per copy:
   A_s that side's RF amplitude at the gate (Cin imbalance and the divider),
   and the wanted current (2/pi) sin(pi D) (i1_p - i1_n) with i1_n = -i1_p.
   With d_p = d_n the IM2 falls to (2D - 1)(i2_p - i2_n), as it must. The
-  text copy of the paper lost equation (1), so the model derives the same
-  terms from the switching functions and says so.
+  model derives these terms from the switching functions rather than
+  taking the paper's equation (1) as printed.
 
 It prints iip2_diff_hl_dbm (the 10th worst of the 1000), the median, and
-the single-ended spread (mean, sigma, mean less 3 sigma), beside which the
-README sets the twotone_mc figures.
+the single-ended spread (mean, sigma, mean less 3 sigma), among which the
+record "Two-tone runs under mismatch" ranks its transistor samples.
 
 4. Noise figure estimate
 ------------------------

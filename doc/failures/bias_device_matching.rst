@@ -2,9 +2,10 @@ Larger transconductor fingers for bias-device matching
 ======================================================
 
 Under mismatch the single-ended IIP2 spreads well below its nominal figure.
-The twotone_mc bench (eight fixed-seed samples at tt) gives a mean less three
-sigma of +18.7 dBm in high-linearity mode and +18.2 dBm in low-power mode,
-against +25 and +20 dBm in its stretch rows. We tried one resizing of the
+On the circuit as it stood before this attempt, with the narrower bias
+fingers, the twotone_mc bench (eight fixed-seed samples at tt) gave a mean
+less three sigma of +18.7 dBm in high-linearity mode and +18.2 dBm in
+low-power mode, against +25 and +20 dBm in its stretch rows of that time. We tried one resizing of the
 main and bias devices to cut that spread. It was not kept, and the netlist
 is unchanged.
 

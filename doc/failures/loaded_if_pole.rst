@@ -3,7 +3,7 @@ Loaded IF pole under 60 MHz
 
 The project's own target holds the IF pole at 60 MHz or more with the
 specified 2 pF and 10 kohm on the output. It has not been met in three
-attempts, and the pole of the RC load alone (336 MHz at ss_cold, row
+attempts, and the pole of the RC load alone (338 MHz at ss_cold, row
 if_pole_rc), the fallback that the architecture allows, is met.
 
 Attempts

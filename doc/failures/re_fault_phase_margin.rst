@@ -20,8 +20,8 @@ Fix
 ---
 
 The envelope return corner falls to about 15 MHz, so the cancellation at the
-10 MHz product is lost. In the fault check the two-tone run at tt gave
-+16.8 dBm of single-ended IIP2 in high-linearity mode against the limit of
+10 MHz product is lost. In the fault check of the CI run on commit cbf978a
+the two-tone run at tt gave +16.6 dBm of single-ended IIP2 in high-linearity mode against the limit of
 25 dBm (an earlier cut of the layout gave +12.8 dBm in low-power mode against
 20). The fault entry is aimed at twotone_iip2_hl, the shortest bench whose row
 it fails.

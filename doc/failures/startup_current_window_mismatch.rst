@@ -13,8 +13,9 @@ Cause
 
 The nominal main device current is already 7.3 % low at ss_cold and 4.5 %
 high at ff_cold (the ratio drift with DP minus NB, see the note on the main
-device current). The main-to-bias mismatch adds about 2.4 % sigma, so a large
-share of the samples crosses the 10 % window.
+device current). The main-to-bias current offset adds 4.1 to 4.2 % a sigma
+per side (mismatch bench at tt), so a large share of the samples crosses the
+10 % window.
 
 Fix
 ---
