@@ -20,17 +20,18 @@ bba18f6) gave:
 Cause
 -----
 
-The level shift has two conditions that a fixed resistor drop can't meet
-together. Its drop must stay between 0.56 V (DP plus one replica Vdsat
-against NR, ff_cold, LP) and 0.60 V (VDD less the IB source's headroom,
-ss_cold, HL), and a resistor fed by a fixed current moves about 15 % with
-the resistor corner, the wrong way at both ends. The IB source's drain
-capacitance also grows with the sink current it must now carry, so the pole
-of R_E + R_S with NB's capacitance stays near 340 MHz or lower for any sink,
-under the loop's unity-gain frequency.
+The bias point was starved, so the trial does not judge the cure. The
+0.55 V drop lay under the 0.56 V that DP plus one replica Vdsat needs above
+NR at ff_cold, the cascode left the IB source too little headroom at tt, and
+R_E + R_S of 2.9 kohm put the envelope pole with the 0.73 pF at the gate near
+75 MHz, under the 100 MHz the specification asks. A fixed drop also moves
+about 15 % with the resistor corner, the wrong way at both ends, while a drop
+that tracks DP - NR leaves an open window at every corner.
 
 Fix
 ---
 
-None yet. The netlist is unchanged. A drop that tracks DP - NR, and an IB
-source of higher current density at NB, are what the cure would need.
+None yet. The netlist is unchanged. A rerun needs a drop that tracks
+DP - NR, R_E + R_S under 2.18 kohm (or R_S bypassed by a MIM capacitor), a
+cascode only where each corner's window allows it, and the operating points
+(main current, VDD - NB, NB - DP) checked before any term is read.

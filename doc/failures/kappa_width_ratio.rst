@@ -16,8 +16,11 @@ The loop nulls the summed bias current's envelope, so the residual is
 1 - kappa^2 (a2/a1)_bias / (a2/a1)_main. At equal L, finger width and Vgs,
 a2/a1 does not depend on the number of fingers, so a width ratio changes the
 mirror ratio and the loop gain but never the kappa term. The small change
-that was seen is the kit model's width dependence between 6.42 and 6.60 um
-fingers.
+that was seen came with the kit model's width dependence between 6.42 and
+6.60 um fingers and with the drain tracking legs, which were scaled too. The
+trial held Vgs, so it cannot judge compensation by a bias device at another
+overdrive or L. Cb was tried instead as the centring knob (failure note
+"Cb as the centring knob").
 
 Fix
 ---

@@ -17,8 +17,12 @@ Cause
 
 Gate capacitance grows as W L, so the doubled bias gate capacitance raised
 the kappa term by as much as the Vds terms fell, and the sum stayed a balance
-of large terms. The divider loss repeats the earlier 8.4 um, 0.25 um run,
-whose low-power gain at ss_hot was 2.58 dB.
+of large terms. On its own figures the low-power quadrature rose to 3.71 %
+and the low-power gain at ss_hot would land near 3.0 dB on the drawn core
+(4.73 dB schematic baseline, less 0.82 dB for the trial and 0.9 dB for the
+drawn wiring), under the 3.5 dB target. The gate area grows 1.93 times, so
+its matching would be better than that of four bias fingers, but its
+mismatch share was not run.
 
 Fix
 ---
