@@ -3,7 +3,8 @@ Doubled bias devices
 
 One trial gave each bias device four 6.42 um fingers instead of two (1:2.34)
 and doubled IB, for matching and loop gain. The main-to-bias offset sigma
-falls from 3.4 mV to 2.6 mV by area.
+falls from 3.4 mV to 2.6 mV by area. The mirror ratio moves from the
+specification's 1:5 (today 1:4.67) to 1:2.34.
 
 Model, stability and conv on the schematic (scratch copy of bba18f6), HL / LP:
 
@@ -19,11 +20,20 @@ Cause
 
 The bias gate capacitance doubled while Cb stayed 2 pF, so kappa fell under
 its 0.98 target at ff_cold, and the larger kappa term now balances the Vds
-terms. Raising Cb to hold kappa would leave a sum near -1.5 %. The gain loss
-would leave the low-power gain of the drawn core near 3.2 dB at ss_hot.
+terms. The power rose 0.50 mW where doubled IB alone should add 0.77 mW,
+and the currents were not measured, so part of the gain loss may be a bias
+shift.
+
+A second trial kept the four fingers and raised the Cb side from 22.36 to
+29.5 um, drawn (model, stability, conv and mismatch benches on the drawn
+core, commit 0e95683 with the patch). The in-phase sum at tt, HL, running
+came to +0.08 %, the quadrature to 2.30 % at worst at tt and kappa to 0.9845
+at worst. The share of 1000 copies over the IIP2 limits reached 99.1 / 99.3 %
+in low-power mode (seeds 1 / 2) but only 95.3 / 96.4 % in high-linearity
+mode, the worst sum stayed at +2.85 % (ss_hot, HL, LO static), and
+the low-power gain at ss_hot fell to 3.02 dB against 3.80 dB today.
 
 Fix
 ---
 
-Not built. The trial is kept as a patch for review beside the note on
-robust cancellation.
+Not built. The netlist and layout are unchanged.
