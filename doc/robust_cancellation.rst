@@ -12,7 +12,8 @@ core, as signoff does, and against the project rows that now carry the
 budget. No cure closes it. A larger Cb centres the sum and meets the typical
 row, and four bias fingers with a larger Cb bring the mismatch share close
 to its rows, but the corner spread of the sum stays near 5 points against
-a window of 2, and the low-power gain at ss_hot falls to the limit. The netlist and the layout are unchanged.
+a window of 2, and the low-power gain at ss_hot falls to the limit. The
+netlist and the layout are unchanged.
 
 Budget
 ------
@@ -193,14 +194,14 @@ running) to +1.82 % (ss_cold, HL, static), a spread of 3.4 points, against
   -0.3 to 0 at ff_cold
 
 A schematic trial therefore says little about the drawn sum at the slow
-corners, and every trial below that could be drawn was judged drawn.
+corners, so every trial below was judged drawn.
 
 Residual and IIP2
 -----------------
 
 The model's complete residual (term_MODE_CONDITION_full) sets the IIP2, and
-iip2_se follows the uncancelled IIP2 less 20 log of its size within 0.1 dB
-in every run above. The in-phase sum of the terms lies within 0.4 points of
+iip2_se follows the uncancelled IIP2 less 20 log of its size within 0.25 dB
+in every run above. The in-phase sum of the terms lies within 0.46 points of
 the complete residual's in-phase part in every case. In the first round the
 static Vds term was taken at the LO-static drain level for the running case
 as well, which missed the running DP shift (-65 mV in HL at tt) and left a
@@ -274,9 +275,9 @@ A 25 um side meets inphase_sum_hl with 0.48 points to spare and raises
 kappa, so it costs nothing but 1,420 um2 of core. It cannot meet
 inphase_sum: the sums span 5 points over the corners and LO conditions,
 and a Cb change shifts them together, so the best centring (27.7 um) still
-leaves 2.56 %. The high-linearity share moves by under 2.5 points, because the mismatch
-sigma (about 2.5 % of the uncancelled IM2 a side) sets it, not the 0.5 point
-shift of the mean.
+leaves 2.56 %. The high-linearity share moves by under 2.5 points, because
+the main-to-bias mismatch sets it (gate offset sigma 3.45 mV with either
+Cb), not the 0.5 point shift of the mean.
 
 Trial C+E, four bias fingers with a larger Cb
 ---------------------------------------------
@@ -321,8 +322,8 @@ DRC passed. It ran drawn and on the schematic:
    * - Conv gain at ss_hot, HL / LP (targets 6.5 / 3.5 dB)
      - 6.85 / 3.02 dB
      - not run
-   * - Power, HL, ss_hot
-     - 10.92 mW (10.34 mW today)
+   * - Power, HL (target 15 mW)
+     - 11.96 mW at tt, 10.92 mW at ss_hot (10.34 mW today)
      - not run
    * - Core area (target 16,521 um2)
      - 14,984 um2
@@ -370,15 +371,15 @@ The first round, corrected
   stability bench (86.9 to 89.6 deg drawn) and is withdrawn, with the
   470 ps bound on R_S used against A. Phase margin is judged on the bench.
 
-Cases not run
--------------
+Other rows and cases
+--------------------
 
 The differential IIP2 of the worst 1 % of 1000 copies (row +45 dBm) is
 +60.8 dBm today, +60.0 dBm with a 25 um Cb and +63.6 dBm for C+E (mismatch
 bench, tt, seed 1). The blocker bench, start-up and the ff 85 C 1.71 V
-crossing were not run for any trial. IIP3 on the model stays between -3.6 and -4.4 dBm for every trial
-against -10 dBm. Trial A2 (drain replicas with a tracking drop) was not
-built.
+crossing were not run for any trial. IIP3 on the model stays between
+-3.6 and -4.4 dBm for every trial against -10 dBm. Trial A2 (drain replicas
+with a tracking drop) was not built.
 
 Open items
 ----------
@@ -390,5 +391,5 @@ Open items
   gain and the 1:5 mirror ratio.
 - The quadrature row needs more loop gain in low-power mode, which C+E
   gives.
-- The IB and main currents of C+E, its power at tt, the blocker and start-up
-  benches, and its phase margin at the crossings are open.
+- The IB and main currents of C+E, the blocker and start-up benches, and its
+  phase margin at the crossings are open.
