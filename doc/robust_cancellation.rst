@@ -325,6 +325,15 @@ DRC passed. It ran drawn and on the schematic:
    * - Power, HL (target 15 mW)
      - 11.96 mW at tt, 10.92 mW at ss_hot (10.34 mW today)
      - not run
+   * - Main current, HL / LP (rows 0.95 to 1.05 / 0.475 to 0.525 mA)
+     - 0.930 / 0.457 mA at tt, 0.885 / 0.439 mA at ss_cold
+     - not run
+   * - Blocker shift (row 5 %)
+     - 2.08 % at tt, 3.36 % at ss_cold
+     - not run
+   * - Start-up, settled copies of 40 (row startup_mismatch)
+     - 25 at tt, 13 at ss_cold
+     - not run
    * - Core area (target 16,521 um2)
      - 14,984 um2
      - not applicable
@@ -340,11 +349,15 @@ DRC passed. It ran drawn and on the schematic:
 
 C+E meets inphase_sum_hl, the quadrature row and mc_share_lp on the drawn
 core, which no other trial does. It still misses inphase_sum (2.85 %) and
-mc_share_hl (95.3 %), and its low-power gain at ss_hot (3.02 dB)
-misses the 3.5 dB target and clears the specification's 3 dB by only
-0.02 dB. It changes the mirror ratio from the specification's 1:5 (today
-1:4.67) to 1:2.34, an architecture change that needs its own design review.
-Its IB and main currents were not measured.
+mc_share_hl (95.3 %). With IB doubled the main current falls to 0.930 mA
+(HL) at tt and 0.885 mA at ss_cold, out of the imain rows, so part of the
+0.7 dB gain loss is a bias shift, and the start-up copies whose final
+current lies more than 10 % off nominal rise to 15 of 40 at tt and 27 at
+ss_cold (blocker and start-up benches, drawn core). The low-power gain at
+ss_hot (3.02 dB) misses the 3.5 dB target and clears the specification's 3
+dB by only 0.02 dB. It changes the mirror ratio from the specification's 1:5
+(today 1:4.67) to 1:2.34, an architecture change that needs its own design
+review.
 
 The first round, corrected
 --------------------------
@@ -376,8 +389,8 @@ Other rows and cases
 
 The differential IIP2 of the worst 1 % of 1000 copies (row +45 dBm) is
 +60.8 dBm today, +60.0 dBm with a 25 um Cb and +63.6 dBm for C+E (mismatch
-bench, tt, seed 1). The blocker bench, start-up and the ff 85 C 1.71 V
-crossing were not run for any trial. IIP3 on the model stays between
+bench, tt, seed 1). The blocker and start-up benches ran for C+E only, at tt
+and ss_cold. The ff 85 C 1.71 V crossing was not run for any trial. IIP3 on the model stays between
 -3.6 and -4.4 dBm for every trial against -10 dBm. Trial A2 (drain replicas
 with a tracking drop) was not built.
 
@@ -391,5 +404,6 @@ Open items
   gain and the 1:5 mirror ratio.
 - The quadrature row needs more loop gain in low-power mode, which C+E
   gives.
-- The IB and main currents of C+E, the blocker and start-up benches, and its
-  phase margin at the crossings are open.
+- C+E needs its IB legs recentred for the 1.0 and 0.5 mA main currents
+  before any of its figures can stand, and its phase margin at the
+  crossings is open.

@@ -31,7 +31,10 @@ came to +0.08 %, the quadrature to 2.30 % at worst at tt and kappa to 0.9845
 at worst. The share of 1000 copies over the IIP2 limits reached 99.1 / 99.3 %
 in low-power mode (seeds 1 / 2) but only 95.3 / 96.4 % in high-linearity
 mode, the worst sum stayed at +2.85 % (ss_hot, HL, LO static), and
-the low-power gain at ss_hot fell to 3.02 dB against 3.80 dB today.
+the low-power gain at ss_hot fell to 3.02 dB against 3.80 dB today. The
+main current came to 0.930 mA (HL) and 0.457 mA (LP) at tt, out of the imain
+rows, and 15 of 40 start-up copies at tt settled more than 10 % off nominal.
+IB must be recentred before the trial can be judged.
 
 Fix
 ---
