@@ -354,8 +354,8 @@ mc_share_hl (95.3 %). With IB doubled the main current falls to 0.930 mA
 0.7 dB gain loss is a bias shift, and the start-up copies whose final
 current lies more than 10 % off nominal rise to 15 of 40 at tt and 27 at
 ss_cold (blocker and start-up benches, drawn core). The low-power gain at
-ss_hot (3.02 dB) misses the 3.5 dB target and clears the specification's 3
-dB by only 0.02 dB. It changes the mirror ratio from the specification's 1:5
+ss_hot (3.02 dB) misses the 3.5 dB target and clears the specification's
+3 dB by only 0.02 dB. It changes the mirror ratio from the specification's 1:5
 (today 1:4.67) to 1:2.34, an architecture change that needs its own design
 review.
 
@@ -387,12 +387,12 @@ The first round, corrected
 Other rows and cases
 --------------------
 
-The differential IIP2 of the worst 1 % of 1000 copies (row +45 dBm) is
-+60.8 dBm today, +60.0 dBm with a 25 um Cb and +63.6 dBm for C+E (mismatch
-bench, tt, seed 1). The blocker and start-up benches ran for C+E only, at tt
-and ss_cold. The ff 85 C 1.71 V crossing was not run for any trial. IIP3 on the model stays between
--3.6 and -4.4 dBm for every trial against -10 dBm. Trial A2 (drain replicas
-with a tracking drop) was not built.
+The differential IIP2 of the worst 1 % of 1000 copies (row +45 dBm) is +60.8
+dBm today, +60.0 dBm with a 25 um Cb and +63.6 dBm for C+E (mismatch bench,
+tt, seed 1). The blocker and start-up benches ran for C+E only, at tt and
+ss_cold. The ff 85 C 1.71 V crossing was not run for any trial. IIP3 on the
+model stays between -3.6 and -4.4 dBm for every trial against -10 dBm. Trial
+A2 (drain replicas with a tracking drop) was not built.
 
 Open items
 ----------
