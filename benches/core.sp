@@ -31,7 +31,8 @@ xload ifp ifn vbp vdd 0 lunmix_load
 xbias iref mode nb vbp vdd 0 lunmix_bias
 
 .control
-let kworst = 10
+* worst is the kappa farthest from 1 on either side, so a loose gate (kappa far above 1) shows
+let kworst = 1
 foreach level 1 0
   set mode = hl
   if $level eq 0
@@ -45,12 +46,12 @@ foreach level 1 0
   let kappa = kap[1]
   let kappan = kapn[1]
   let divider = div[1]
-  if kappan lt kappa
+  if abs(kappan - 1) gt abs(kappa - 1)
     let kappa = kappan
   end
   echo "kappa_{$mode} = $&kappa"
   echo "divider_{$mode} = $&divider"
-  if kappa lt kworst
+  if abs(kappa - 1) gt abs(kworst - 1)
     let kworst = kappa
   end
 end
