@@ -24,12 +24,12 @@ xmplpt NB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=
 xmncopyhl pgatehl IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xmprefhl pgatehl pgatehl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xmphl hld pgatehl VDD VDD sky130_fd_pr__pfet_01v8 w=206.5 l=4 nf=46 ad=29.94 as=31.24 pd=220.3 ps=229.8
-* The switch has a low threshold and 20 um, because NB stands near 0.86 V at ss_cold
-* in mode 1 and a 10 um switch cut the leg's current by a tenth there. The 15 fF
-* across it gives NB back, as hld rises at turn-off, the charge that the switch
-* takes out of NB. Without it the main current fell 0.1 % under its low-power value.
-xmhlsw NB MODE hld VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xchlsw hld NB sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+* The switch has a low threshold and 80 um, because NB stands near 0.86 V at ss_cold
+* in mode 1. At 20 um the switch left triode there, its source at NB loaded the loop,
+* and T(10 MHz) fell from 22.8 to 8.6 in high-linearity mode. The 60 fF across it
+* gives NB back, as hld rises at turn-off, the charge that the switch takes out of NB.
+xmhlsw NB MODE hld VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=12.76 pd=84.64 ps=93.36
+xchlsw hld NB sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
 * BLEED REFERENCE
 * 45 uA into a diode of 8 fingers matching the bleed's 100 at 0.5 mA. The diode and

@@ -76,3 +76,24 @@ The price is standing current in low-power mode. The high-linearity
 reference (50 uA), the bleed reference (45 uA) and the tracking sink leg,
 fed through the idle IB leg, all stay on, so conv reads 9.31 mW in low-power
 mode at tt against 9.08 mW before.
+
+The 20 um drain switch then failed elsewhere. At ss_cold in high-linearity
+mode, with NB near 0.86 V and the body effect on the switch, it left triode,
+and its source on NB loaded the bias loop. The stability bench read T(10 MHz)
+of 8.6 against 22.8 before the change, and the two-tone record (make
+twotone-full on commit 220ea53) fell to +18.0 dBm at ss_cold with the LO
+static and +19.4 dBm with it running, against +25.4 and +28.8 dBm before. The
+model bench at ss_cold read +18.5 dBm. No CI bench runs the two-tone at
+ss_cold, and stability judges only the phase margin, so neither row caught it.
+
+The switch is now 80 um, and the capacitor across it 60 fF to match its
+larger channel charge (with 15 fF the falling step dipped to 0.98 at
+ff_cold). On commit 220ea53 with these two devices changed, `signoff sim`
+gave:
+
+- stability: T(10 MHz) of 21.8 at ss_cold and 24.4 at tt in high-linearity
+  mode, phase margin at least 80.2 deg at the four corners
+- modestep: dip ratio 1.000 both ways and settling at most 32.5 ns at the
+  four corners
+- model at ss_cold: +27.5 dBm in high-linearity mode
+- blocker at ss_cold: 0.964 mA and 0.482 mA per main device, shift 4.19 %
