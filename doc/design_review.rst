@@ -784,3 +784,115 @@ section "Robust cancellation", and the flaky CI run on fe53202 was traced.
        The README lists each bench's CPU time from the final run.
      - the README's table of bench CPU times
 
+
+Review of the robust-cancellation note
+--------------------------------------
+
+A fresh reviewer read the specification and the first version of the design
+note "Robust cancellation" (four cures, each weighed on the schematic). The
+findings below were fixed in the note, which was rewritten on figures of the
+drawn core before any circuit change. No cure closed the budget, so none was
+built, and the rows it judges stay pending with every trial.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC1
+     - Every cure was judged on the schematic, while signoff judges the
+       extracted core, and the kappa term alone differs by 0.9 points
+       between the two.
+     - serious
+     - The baseline and each trial are judged on the drawn core. The static
+       Vds term also moves on extraction (+0.8 points at ss_cold, -1.0 at
+       ff_cold), so the spread of the sum is 5.0 points drawn against 3.4 on
+       the schematic.
+     - model and stability at the four corners on the drawn core, recorded
+       in the note
+   * - RC2
+     - The drain-replica trial ran at a starved bias point (a fixed 0.55 V
+       drop under the 0.56 V minimum, R_E + R_S of 2.9 kohm over the pole and
+       envelope bounds, 0.70 mA in the main device), so it did not judge the
+       cure.
+     - serious
+     - The note and the failure note "Drain replicas with a resistor level
+       shift" say so. A replica with a drop that tracks DP - NR is not built
+       and stays an open item of the note.
+     - the note's open items
+   * - RC3
+     - The four-finger trial's HL IIP2 did not follow its residual terms.
+     - serious
+     - The model then took the static Vds term at the LO-static drain level.
+       It now takes each condition's own drain level, and the IIP2 follows
+       the full residual within 0.25 dB.
+     - model at the four corners (term_MODE_CONDITION_full)
+   * - RC4
+     - The claim that only more bias area improves matching was false, and
+       the mismatch line was judged in millivolts on paper.
+     - moderate
+     - Longer devices improve matching too. The mismatch bench now prints the
+       share of its 1000 copies over the limits, and each kept trial is
+       judged by it.
+     - mismatch (mc_share_hl, mc_share_lp)
+   * - RC5
+     - Kappa compensation was dismissed from a variant that could not work,
+       and Cb as a knob that centres the sum was never tried.
+     - moderate
+     - Cb was tried at 25.0 and 27.7 um on the drawn core (failure note "Cb
+       as the centring knob"). It moves every sum together and meets
+       inphase_sum_hl, but cannot fit a 5-point spread into the 2-point
+       window of inphase_sum.
+     - model at the four corners for each Cb
+   * - RC6
+     - The hand poles disagreed with the stability bench and were applied to
+       one cure only.
+     - moderate
+     - Every trial is judged by the stability bench's phase margin and
+       T(10 MHz) at the four corners.
+     - stability
+   * - RC7
+     - LO static, ss_hot phase margin, blocker, IIP3 and start-up were left
+       out of the trials.
+     - moderate
+     - The model prints both LO conditions, and the kept trial was run
+       through blocker, start-up and stability at the corners.
+     - model (inphase_sum); blocker, startup and stability for the trial
+   * - RC8
+     - The four-finger trial's operating point was not checked.
+     - moderate
+     - Its main current reads 0.930 mA at tt and 0.885 mA at ss_cold, off
+       the imain rows, which is one reason it was not kept.
+     - blocker (imain_hl, imain_lp)
+   * - RC9
+     - Four bias fingers take the mirror ratio from the specification's 1:5
+       to 1:2.34 without saying so.
+     - moderate
+     - The note states the departure, and a change of ratio gets its own
+       design review before it is built.
+     - this review, for any ratio change
+   * - RC10
+     - The budget lines were not derived from the specification's rows, and
+       a pending row carried the figures of a patch that had not landed.
+     - moderate
+     - The budget is derived from the +25 and +20 dBm rows in the note.
+       Pending rows carry landed figures, with the trials named as
+       attempts.
+     - signoff/pending
+   * - RC11
+     - The judged table held a line outside the budget and left out two that
+       were in it (HL gain at ss_hot, core area).
+     - minor
+     - The judged table lists exactly the project rows and the budget lines,
+       with margins.
+     - the note
+   * - RC12
+     - Overclaims and slips (term count, T(10 MHz) written two ways, longer
+       devices dismissed on another resizing's figures).
+     - minor
+     - Corrected in the note.
+     - the note
