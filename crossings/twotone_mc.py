@@ -47,7 +47,7 @@ def mode_limits():
 
 # REPORT
 
-def write_report(samples, copies, limits, commands, run_info):
+def write_report(samples, copies, limits, commands, run_info, path=OUTPUT):
     worse = {mode: [min(pair) for pair in zip(*(copies[column] for column in COPY_COLUMNS[mode]))]
              for mode in MODES}
     count = len(worse["hl"])
@@ -96,7 +96,7 @@ def write_report(samples, copies, limits, commands, run_info):
 
     lines += ["Samples under the limit or without a figure", "-------------------------------------------", ""]
     lines += [f"- {problem}" for problem in problems] if problems else ["None."]
-    OUTPUT.write_text("\n".join(lines).rstrip() + "\n")
+    path.write_text("\n".join(lines).rstrip() + "\n")
     return [problem for problem in problems if "no figure" in problem or "printed no" in problem]
 
 
