@@ -18,10 +18,10 @@ a 50 uA reference. The bias block tracks the main drains: it draws
 (DP - NB)/R_T (R_T about 10 kohm) out of IB, so the main current holds
 within 5 % while DP moves over the corners.
 
-The IP has no clocked logic. MODE is decoded by transistors (switches and a
-pull-up in the bias block that join the high-linearity leg of the bias source
-to NB and cut the bleed reference from VBP), so there is no RTL, no digital
-flow and no logic fault. The pins and the results of the sign-off run are in
+The IP has no clocked logic. MODE is decoded by transistors in the bias
+block. A drain switch joins the high-linearity leg of the bias source to NB,
+and a switch and a pull-up cut VBP from the bleed reference and hold it at
+VDD. There is no RTL, no digital flow and no logic fault. The pins and the results of the sign-off run are in
 the README. The Python model that prints the specification's model rows is
 described in "The model".
 
@@ -47,8 +47,10 @@ Blocks
      - R_L (about 740 ohm), C_L, PMOS bleed sources (off in low-power mode)
      - schematic transistors
    * - lunmix_bias
-     - IREF mirror, IB into NB, MODE leg, drain tracking (replica switch, diode
-       and sink legs on NB), bleed reference
+     - IREF mirror, IB into NB (a low-power leg always on and a high-linearity
+       leg on its own reference, switched at its drain by an 80 um switch),
+       drain tracking (replica switch, diode and sink legs on NB), bleed
+       reference
      - schematic transistors
 
 The benches are plain ngspice decks in benches/, with the two-tone,
@@ -174,41 +176,41 @@ these figures (single-ended IIP2 and IIP3 in dBm):
      - LP, uncancelled
      - IIP3, HL
    * - tt
-     - +31.10
-     - +28.49
+     - +30.37
+     - +28.10
      - -1.13
-     - +23.20
-     - +22.62
+     - +23.03
+     - +22.46
      - -5.07
      - -2.60
    * - ss_cold
-     - +28.17
-     - +25.45
-     - -1.63
-     - +22.48
-     - +21.03
+     - +27.52
+     - +25.06
+     - -1.64
+     - +22.31
+     - +20.91
      - -5.80
-     - -3.46
+     - -3.47
    * - ss_hot
-     - +31.61
-     - +27.91
-     - +0.29
-     - +24.46
-     - +23.11
+     - +30.89
+     - +27.58
+     - +0.28
+     - +24.33
+     - +23.01
      - -3.75
-     - -1.17
+     - -1.18
    * - ff_cold
-     - +30.87
-     - +31.30
+     - +30.13
+     - +30.59
      - -2.44
-     - +22.94
-     - +23.71
+     - +22.80
+     - +23.55
      - -6.10
      - -3.62
 
 The uncancelled figure is the LO-static case with the gate envelope held at
-zero, so against the LO-static figure the bias loop buys 27.1 to 33.7 dB in
-high-linearity mode and 26.8 to 29.8 dB in low-power mode.
+zero, so against the LO-static figure the bias loop buys 26.7 to 33.0 dB in
+high-linearity mode and 26.7 to 29.7 dB in low-power mode.
 
 Residual terms
 ~~~~~~~~~~~~~~
@@ -228,21 +230,21 @@ quadrature at tt. Run D gives (in % of the uncancelled IM2):
      - In-phase sum, worst
      - Quadrature, worst
    * - tt
-     - 0.53
-     - 2.16
-     - 3.72
+     - 0.51
+     - 2.13
+     - 3.79
    * - ss_cold
-     - 1.95
-     - 3.46
-     - 3.48
+     - 1.98
+     - 3.49
+     - 3.55
    * - ss_hot
      - 1.42
      - 3.37
-     - 3.72
+     - 3.78
    * - ff_cold
-     - 1.33
+     - 1.37
      - 1.55
-     - 3.09
+     - 3.14
 
 These rows stand in signoff/pending until the circuit change of the note
 "Robust cancellation" is built. The note weighs four cures, each by
@@ -442,10 +444,10 @@ worse mode. Run D gives these shares of the estimated output noise at tt:
      - High-linearity
      - Low-power
    * - main devices
-     - 57.99 %
+     - 57.97 %
      - 75.33 %
    * - bleed
-     - 21.39 %
+     - 21.42 %
      - 0.00 %
    * - source
      - 11.11 %
