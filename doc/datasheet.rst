@@ -413,20 +413,24 @@ supply, with the LO running from 0.4 V sines and a -40 dBm tone at
      - 2.006 mA, 3.61 mW
      - 0.993 mA, 1.79 mW
    * - lunmix_bias (IB, drain tracking and references)
-     - 0.635 mA, 1.14 mW
-     - 0.344 mA, 0.62 mW
+     - 0.684 mA, 1.23 mW
+     - 0.470 mA, 0.85 mW
    * - IREF
      - 0.050 mA, 0.09 mW
      - 0.050 mA, 0.09 mW
    * - Total
-     - 6.362 mA
-     - 5.045 mA, 9.08 mW
+     - 6.410 mA
+     - 5.172 mA, 9.31 mW
 
 The high-linearity power at 1.8 V is the power_hl row of the README.
 lunmix_core has no supply pin. Its main devices carry the load's current
 through the quad, and its bias devices return IB to ground (0.409 mA and
 0.193 mA). The LO buffer draws the same current in both modes, so it takes
-58 % of the power in high-linearity mode and 72.5 % in low-power mode.
+57 % of the power in high-linearity mode and 71 % in low-power mode. In
+low-power mode the bias block keeps the high-linearity reference, the bleed
+reference and the tracking sink leg biased, because switching them off dipped
+the main current at each MODE step (failure note "Main current dip at a MODE
+step").
 
 Noise
 -----
@@ -500,10 +504,10 @@ locked limits file give them, and names its mode. Run D drew them all.
    * - High-linearity
      - 10.43 dB
      - 10.34 dB
-     - 9.78 dB
-     - 8.21 dB
-     - 4.75 dB
-     - -0.33 dB
+     - 9.77 dB
+     - 8.20 dB
+     - 4.74 dB
+     - -0.34 dB
    * - Low-power
      - 6.73 dB
      - 6.63 dB
