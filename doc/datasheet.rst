@@ -127,16 +127,17 @@ which differs from it only by the low-power IB, set 1 % lower since.
      - 108e4d3
      - Model at the crossings
    * - D
-     - ``make plots JOBS=2 SHEET_OUT=build/sheet_docs MODEL=build/docs_model
+     - ``make plots JOBS=2 SHEET_OUT=build/sheet_final MODEL=build/docs_model
        MISMATCH=build/docs_copies_seed1.csv``, after ``signoff sim
        signoff/lunmix.toml model --corner CORNER --out build/docs_model_CORNER``
        at the four corners, gathered into build/docs_model
-     - 7860ba2
+     - 630606f
      - this datasheet
    * - E
-     - the mismatch bench at tt, seed 1 of ``signoff sim signoff/lunmix.toml
-       mismatch --corner tt --samples 2``, whose copies.csv run D reads
-     - bba18f6, with the bench's share figures
+     - ``signoff sim crossings/lunmix_twotone.toml mismatch --corner tt
+       --samples 2 -j 2``, the copies of run H, whose seed 1 copies.csv run D
+       reads
+     - b329e60
      - this datasheet
    * - F
      - ``bash .ci/run`` on a clean clone
@@ -371,27 +372,38 @@ and these figures of the copies:
      - High-linearity
      - Low-power
    * - Differential IIP2, median
-     - +73.89 dBm
+     - +73.41 dBm
      - not judged
    * - Single-ended IIP2 of the worse side, mean
-     - +27.76 dBm
-     - +21.72 dBm
+     - +27.35 dBm
+     - +21.59 dBm
    * - The same, sigma
-     - 2.57 dB
-     - 1.31 dB
+     - 2.38 dB
+     - 1.28 dB
    * - The same, worst copy
-     - +18.12 dBm
-     - +15.20 dBm
+     - +18.10 dBm
+     - +15.17 dBm
+   * - Share over the limit, seed 1
+     - 82.8 %
+     - 87.8 %
+   * - Share over the limit, seed 2
+     - 83.4 %
+     - 89.4 %
 
-The least idle margin of the LO buffer over the copies is 10.9 mV, and no
-copy idles with a phase low. The R_L imbalance sets the worst differential
-copies, and the main-to-bias offset sets the single-ended spread, which the
-share rows judge.
+Both seeds miss the 99 % target of mc_share_hl and mc_share_lp in both modes,
+which stand as open items. The least idle margin of the LO buffer over the
+copies is 10.9 mV, and no copy idles with a phase low. The R_L imbalance sets
+the worst differential copies, and the main-to-bias offset sets the
+single-ended spread, which the share rows judge.
 
-The record "Two-tone runs under mismatch" (run H) will run the two-tone
-bench with the LO running on fixed-seed mismatch samples at tt and rank
-each sample's worse side among the copies. It replaces the twotone_mc CI
-bench and its stretch rows.
+Run H ran the two-tone bench with the LO running on eight fixed-seed mismatch
+samples at tt and ranked each sample's worse side among the copies of seed 1
+("Two-tone runs under mismatch"). The samples rank from 72 to 1000 of 1000 in
+high-linearity mode and from 181 to 1000 in low-power mode, and five of the
+eight lie above the copies' median in each mode. Sample 6 falls under the
+limit in high-linearity mode (+23.35 dBm against +25 dBm), and every sample
+reaches +20 dBm in low-power mode. The record replaces the twotone_mc CI bench
+and its stretch rows.
 
 Power by block
 --------------
