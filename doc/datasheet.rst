@@ -148,8 +148,8 @@ which differs from it only by the low-power IB, set 1 % lower since.
      - fe53202
      - failure note "LO buffer deck stopped once on a negative Pclm"
    * - H
-     - ``make twotone-mc``
-     - to be made
+     - ``make twotone-mc JOBS=2``
+     - b329e60
      - Two-tone runs under mismatch
 
 Run G failed because the mismatch bench's nominal LO buffer deck for seed 2
