@@ -82,8 +82,8 @@ Modes
 MODE is static in normal use and changes between receive slots. The
 modestep bench steps MODE both ways with the LO running and judges how fast
 both main device currents settle to their new value and how far they dip
-under the low-power current on the way (rows mode_settle and mode_dip).
-Their figures come with the final CI run.
+under the low-power current on the way (rows mode_settle and mode_dip,
+whose figures are in the README).
 
 LO input
 --------
@@ -103,9 +103,9 @@ good to one step.
 Runs
 ----
 
-Every figure below names one of these runs. The circuit has not changed
-since commit cbf978a. Runs A and B simulate the circuit of commit c0c92b9,
-which differs from it only by the low-power IB, set 1 % lower since.
+Every figure below names one of these runs. The circuit of this release is
+that of commit b329e60, and the commits after it up to 630606f change no
+cell. Run G ran on an earlier circuit.
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +119,8 @@ which differs from it only by the low-power IB, set 1 % lower since.
      - c0c92b9
      - Crossings of the ranges
    * - B
-     - ``make twotone-full JOBS=3``
-     - c0c92b9
+     - ``make twotone-full JOBS=5``
+     - b329e60
      - Two-tone record of the extracted core
    * - C
      - ``make model-crossings``
@@ -141,7 +141,7 @@ which differs from it only by the low-power IB, set 1 % lower since.
      - this datasheet
    * - F
      - ``bash .ci/run`` on a clean clone
-     - cbf978a
+     - 630606f
      - README, Results
    * - G
      - ``bash .ci/run`` on a clean clone, failed
@@ -154,8 +154,7 @@ which differs from it only by the low-power IB, set 1 % lower since.
 
 Run G failed because the mismatch bench's nominal LO buffer deck for seed 2
 read an empty .spiceinit and stopped on a negative Pclm. Since commit
-bba18f6 every ngspice process runs in a folder of its own. Run F, on the
-same circuit and code as run G, passed.
+bba18f6 every ngspice process runs in a folder of its own.
 
 Model figures
 -------------
@@ -280,32 +279,35 @@ are the worst (worse side):
      - Limit
    * - static
      - high-linearity
-     - +25.38 dBm
+     - +25.01 dBm
      - ss_cold
      - +25 dBm
    * - static
      - low-power
-     - +20.95 dBm
+     - +20.71 dBm
      - ff_hot_lv_rchigh
      - +20 dBm
    * - buffer running
      - high-linearity
-     - +28.00 dBm
+     - +27.50 dBm
      - ff_cold_rchigh
      - +25 dBm
    * - buffer running
      - low-power
-     - +21.61 dBm
+     - +21.32 dBm
      - ff_hot_lv_rchigh
      - +20 dBm
 
-- The LO-static figure at ss_cold, 0.38 dB over the limit, is the thinnest
-  margin of the record. No two-tone row of signoff/lunmix.toml runs there.
+- The LO-static case at ss_cold in high-linearity mode meets its limit by
+  0.01 dB and is the thinnest margin of the record. It is back near its
+  figure from before the MODE fix, because the 80 um drain switch stays in
+  triode there (failure note "Main current dip at a MODE step"). No
+  two-tone row of signoff/lunmix.toml runs at ss_cold.
 - With the LO running at ff, -40 C, 1.89 V with R and C high, the lift over
   the sign-off run of commit 5a71b6d, before the wider bias fingers, comes
   from the kit model's width dependence in the 6.42 um bias fingers (failure
   note "IIP2 with the LO running at fast and cold").
-- The one-tone floor stays at least 46 dB under the two-tone IM2 with the
+- The one-tone floor stays at least 51 dB under the two-tone IM2 with the
   LO static and at least 28 dB with the LO running.
 
 Crossings
@@ -384,8 +386,8 @@ and these figures of the copies:
      - +18.10 dBm
      - +15.17 dBm
    * - Share over the limit, seed 1
-     - 82.8 %
-     - 87.8 %
+     - the README's mc_share_hl row
+     - the README's mc_share_lp row
    * - Share over the limit, seed 2
      - 83.4 %
      - 89.4 %
@@ -629,11 +631,11 @@ project before its build.
    * - Each Cb taken from the RF pin instead of the main gate, drawn and written
        together so that LVS still matches
      - lunmix
-     - iip2_se_hl, -16.59 dBm at ss_cold and a miss at every corner (run F)
+     - iip2_se_hl, -16.69 dBm at ss_cold and a miss at every corner (run F)
    * - R_E drawn 20 times too long, which leaves the phase margin near 61 deg
      - lunmix
      - twotone_iip2_hl at tt (run F, failure note "R_E drawn 20 times too long keeps its phase margin")
    * - MOS decoupling on the reference mirror's gate, which slows the bias bank's
        start-up
      - lunmix
-     - startup, with figures from the final CI run
+     - startup, no settling inside the 12 us run at any corner (run F)
