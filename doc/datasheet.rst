@@ -104,8 +104,8 @@ Runs
 ----
 
 Every figure below names one of these runs. The circuit of this release is
-that of commit b329e60, and the commits after it up to 630606f change no
-cell. Run G ran on an earlier circuit.
+that of commit b329e60. The later commits named below (630606f and 347c21b)
+change no cell, so every run but G simulates that circuit.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +123,8 @@ cell. Run G ran on an earlier circuit.
      - b329e60
      - Two-tone record of the extracted core
    * - C
-     - ``make model-crossings``
-     - 108e4d3
+     - ``make model-crossings JOBS=1``
+     - 347c21b
      - Model at the crossings
    * - D
      - ``make plots JOBS=2 SHEET_OUT=build/sheet_final MODEL=build/docs_model
@@ -259,7 +259,11 @@ and compares each with the model's figure for the same case. The row
 model_agreement takes the LO-static case and model_agreement_lo the
 LO-running case, each in the worse mode. The model's LO-running case is
 the one that the binding IIP2 rows take. At the crossings, run C sets the
-model beside the two-tone record of run B ("Model at the crossings").
+model beside the two-tone record of run B ("Model at the crossings"). The
+model stays within 0.15 dB of the transient with the LO static and within
+1.02 dB with the LO running. Both extremes are in high-linearity mode with the
+model under the transient, the first at ff_cold_rchigh and the second at
+ff_hot_lv_rchigh.
 
 Single-ended IIP2 over every corner
 -----------------------------------
