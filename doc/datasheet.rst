@@ -21,9 +21,9 @@ within 5 % while DP moves over the corners.
 The IP has no clocked logic. MODE is decoded by transistors in the bias
 block. A drain switch joins the high-linearity leg of the bias source to NB,
 and a switch and a pull-up cut VBP from the bleed reference and hold it at
-VDD. There is no RTL, no digital flow and no logic fault. The pins and the results of the sign-off run are in
-the README. The Python model that prints the specification's model rows is
-described in "The model".
+VDD. There is no RTL, no digital flow and no logic fault. The pins and the
+results of the sign-off run are in the README. The Python model that prints
+the specification's model rows is described in "The model".
 
 Blocks
 ------
