@@ -110,24 +110,25 @@ These records are made outside CI and committed with their generators:
 
 ## Bench times
 
-The times below are wall-clock per run in the CI run on commit cbf978a, on 8 cores. Every ngspice process runs one thread, so each is close to the run's CPU time. The final CI run replaces them. The twotone_mc bench has since left CI for `make twotone-mc`, and the mismatch and model benches have grown since that run.
+Each bench was run once more at one corner with `signoff sim signoff/lunmix.toml BENCH --corner CORNER` on the clean clone of commit 630606f, under `/usr/bin/time`. The CPU time is user and system time of the whole process tree, per run. Every ngspice process runs one thread.
 
-| Bench | Per run | Runs |
-|---|---|---|
-| conv | 64 to 71 s | 4 corners |
-| blocker | 164 to 170 s | 4 corners |
-| stability | about 1 s | 4 corners |
-| startup | 4 to 7 s | 4 corners and 80 mismatch samples |
-| ifpole | about 1 s | 4 corners |
-| model | 26 to 30 s | 4 corners |
-| agree | 154 s | tt |
-| twotone | 364 s | tt |
-| twotone_hc | 364 to 365 s | ss_hot, ff_cold |
-| twotone_lo | 263 s | ff_cold |
-| twotone_lo_hc | 270 s | ff_cold |
-| mismatch | 539 to 541 s | 2 seeds at tt |
+| Bench | Corner timed | CPU per run | Runs in CI | CPU in CI |
+|---|---|---|---|---|
+| conv | tt | 54 s | 4 corners | 3.6 min |
+| blocker | tt | 141 s | 4 corners | 9.4 min |
+| stability | tt | 2 s | 4 corners | 0.1 min |
+| startup | tt | 4 s | 4 corners and 80 mismatch samples | 5.5 min |
+| ifpole | tt | 2 s | 4 corners | 0.1 min |
+| model | tt | 38 s | 4 corners | 2.5 min |
+| modestep | tt | 32 s | 4 corners | 2.1 min |
+| agree | tt | 409 s | tt | 6.8 min |
+| twotone | tt | 333 s | tt | 5.6 min |
+| twotone_hc | ss_hot | 336 s | ss_hot, ff_cold | 11.2 min |
+| twotone_lo | ff_cold | 254 s | ff_cold | 4.2 min |
+| twotone_lo_hc | ff_cold | 231 s | ff_cold | 3.9 min |
+| mismatch | tt | 467 s | 2 seeds at tt | 15.6 min |
 
-The whole `bash .ci/run` took about 21 minutes. The two planted faults of signoff/lunmix.toml ran side by side in 5 minutes 32 seconds, and signoff/lunmix_core.toml took about 7 seconds.
+The planted faults rerun their rows: re_too_long the two-tone at tt (about 5.6 min), cb_from_pin the model at four corners (2.5 min) and iref_gate_decap the start-up at four corners (0.3 min). The whole `bash .ci/run` took 88 CPU-minutes (27 minutes on 8 cores, shared with other runs), against the budget of 100.
 
 ## Open items
 
