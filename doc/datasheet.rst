@@ -115,8 +115,8 @@ change no cell, so every run but G simulates that circuit.
      - Commit
      - Record
    * - A
-     - ``make crossings JOBS=3``
-     - c0c92b9
+     - ``make crossings JOBS=2``
+     - b329e60
      - Crossings of the ranges
    * - B
      - ``make twotone-full JOBS=5``
@@ -325,13 +325,13 @@ R and C high.
 
 - Every locked row (conversion gain, power, blocker shift, phase margin,
   start-up) is met at every crossing. The least conversion gain is 7.69 dB
-  (high-linearity) and 3.64 dB (low-power), both at ff, 85 C, 1.71 V with R
+  (high-linearity) and 3.58 dB (low-power), both at ff, 85 C, 1.71 V with R
   and C low.
-- The main device current holds its 5 % target at every crossing, 0.965 to
-  1.016 mA (high-linearity) and 0.487 to 0.508 mA (low-power).
+- The main device current holds its 5 % target at every crossing, 0.964 to
+  1.016 mA (high-linearity) and 0.482 to 0.503 mA (low-power).
 - The loaded IF pole misses its 60 MHz target at four crossings (open item
   crossings_if_pole). The RC load alone holds its target everywhere.
-- Some start-up mismatch samples give no settling figure at three crossings
+- Some start-up mismatch samples give no settling figure at two crossings
   (open item crossings_startup_window). Every sample idles with both LO
   phases high.
 
