@@ -1,11 +1,11 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from crossings import LIMITS, ROOT, CrossingsError, finish, rst_table, run_stamp, simulate  # noqa: E402
+from twotone_full import MODES, mode_limits  # noqa: E402
 from model.differential import read_copies  # noqa: E402
 from model.noise import ModelError  # noqa: E402
 
@@ -15,8 +15,6 @@ BENCH = "twotone_mc_lo"
 COPIES_BENCH = "mismatch"
 CORNER = "tt"
 SAMPLES = 8          # signoff sim takes 0 or at least 2
-MODES = {"hl": "high-linearity", "lp": "low-power"}
-LIMIT_ROWS = {"hl": "iip2_se_hl", "lp": "iip2_se_lp"}
 COPY_COLUMNS = {"hl": ("iip2_se_p_dbm", "iip2_se_n_dbm"), "lp": ("iip2_se_p_lp_dbm", "iip2_se_n_lp_dbm")}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -37,12 +35,6 @@ def sample_figures(out, label, bench, sample):
             except ValueError:
                 raise CrossingsError(f"{path}: unreadable figure {line.strip()!r}") from None
     return figures
-
-
-def mode_limits():
-    with open(LIMITS, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
-    return {mode: float(rows[name]["min"]) for mode, name in LIMIT_ROWS.items()}
 
 
 # REPORT
@@ -69,14 +61,15 @@ def write_report(samples, copies, limits, commands, run_info, path=OUTPUT):
     ]
     lines += [f"- ``{' '.join(command)}``" for command in commands] + [""]
 
-    table, problems = [], []
+    table, problems, absent = [], [], []
     for sample, figures in samples.items():
         row = [str(sample)]
         for mode in MODES:
             value = None if figures is None else figures.get(f"iip2_se_{mode}_dbm")
             if value is None:
                 row += ["no figure", ""]
-                problems.append(f"sample {sample}, {MODES[mode]}: the run printed no single-ended IIP2.")
+                absent.append(f"sample {sample}, {MODES[mode]}: the run printed no single-ended IIP2.")
+                problems.append(absent[-1])
                 continue
             below = sum(copy < value for copy in worse[mode])
             row += [f"{value:+.2f}", f"{below} of {count}"]
@@ -97,7 +90,7 @@ def write_report(samples, copies, limits, commands, run_info, path=OUTPUT):
     lines += ["Samples under the limit or without a figure", "-------------------------------------------", ""]
     lines += [f"- {problem}" for problem in problems] if problems else ["None."]
     path.write_text("\n".join(lines).rstrip() + "\n")
-    return [problem for problem in problems if "no figure" in problem or "printed no" in problem]
+    return absent
 
 
 def main():
@@ -111,7 +104,7 @@ def main():
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
     run_info = run_stamp(out, args.reuse)
-    limits = mode_limits()
+    limits = mode_limits(LIMITS)
 
     print(f"twotone-mc: {args.samples} two-tone samples and the model copies at {CORNER}", flush=True)
     commands = []

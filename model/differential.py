@@ -210,11 +210,5 @@ def share_over(result, limit_dbm):
     return 100 * float(np.mean(single >= limit_dbm))
 
 
-def rank_among(result, value_dbm):
-    """How many copies have a worse single-ended side below value_dbm."""
-    single = np.minimum(result["iip2_se_p_dbm"], result["iip2_se_n_dbm"])
-    return int(np.sum(single < value_dbm))
-
-
 def copies_summary(nominal, path):
     return summary(copies_iip2(nominal, read_copies(Path(path))))

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "crossings"))
 import twotone_mc  # noqa: E402
-from crossings import CrossingsError  # noqa: E402
+from crossings import LIMITS as LIMITS_FILE, CrossingsError  # noqa: E402
 
 LIMITS = {"hl": 25.0, "lp": 20.0}
 
@@ -25,7 +25,7 @@ def copies():
 
 
 def test_limits_are_the_specification_rows():
-    assert twotone_mc.mode_limits() == LIMITS
+    assert twotone_mc.mode_limits(LIMITS_FILE) == LIMITS
 
 
 def test_samples_are_ranked_among_the_copies(tmp_path):
