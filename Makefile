@@ -3,7 +3,7 @@ JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: venv sim test pytest signoff pending crossings twotone-full twotone-mc model-crossings plots clean layout png
+.PHONY: venv sim test pytest signoff pending crossings twotone-full twotone-mc twotone-diff model-crossings plots clean layout png
 
 venv: build/venv/.done
 
@@ -40,6 +40,14 @@ TWOTONE_MC_OUT ?= build/twotone_mc
 
 twotone-mc: venv layout
 	$(PYTHON) crossings/twotone_mc.py -j $(JOBS) --out $(TWOTONE_MC_OUT)
+
+# once outside CI: the differential IIP2 of the whole IP on 30 mismatch samples at tt, without
+# mismatch on the extracted and the schematic core, beside the mismatch bench's copies,
+# written to doc/twotone_diff.rst
+TWOTONE_DIFF_OUT ?= build/twotone_diff
+
+twotone-diff: venv layout
+	$(PYTHON) crossings/twotone_diff.py -j $(JOBS) --out $(TWOTONE_DIFF_OUT)
 
 # once outside CI: the model bench at the crossings beside the two-tone record, written to doc/model_crossings.rst
 MODEL_CROSSINGS_OUT ?= build/model_crossings

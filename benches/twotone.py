@@ -4,9 +4,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.simulate import start, wait  # noqa: E402
-from model.spectrum import SpectrumError, iip2_dbm, read_wrdata, tone_amplitudes  # noqa: E402
+from model.spectrum import SpectrumError, iip2_dbm, read_wrdata, tone_amplitudes, tone_phasors  # noqa: E402
 
 P_TONE_DBM = -25.0
 F1, F2 = 2.43e9, 2.44e9
@@ -35,6 +37,14 @@ DP_HOLD = "* DP HOLD\n" + "".join(
         for unit in range(HOLD_UNITS))
     for side in "pn")
 DP_VOLTAGES = ("v(xcore.dp)", "v(xcore.dn)")
+
+# IF PROBES
+# 0 V sources between the core's IF outputs and the load, for the quad's own currents
+IF_PROBES = "vqifp qifp ifp 0\nvqifn qifn ifn 0\n"
+IF_VECTORS = ("v(ifp)", "v(ifn)", "i(vqifp)", "i(vqifn)")
+F_IF = (F1 - 2.4e9, F2 - 2.4e9)
+# The bias loop and the IF load settle slower than the single-ended frame allows for.
+DIFF_LEAD_IN = 150e-9
 HOLD_CURRENTS = ("i(vholdp)", "i(vholdn)")
 
 DECK = """twotone {name}
@@ -57,7 +67,7 @@ rrfn e2n rfn 50
 cout ifp ifn 2p
 rout ifp ifn 10k
 
-xcore rfp rfn {gates} ifp ifn nb nb sp sn 0 lunmix_core
+xcore rfp rfn {gates} {core_if} nb nb sp sn 0 lunmix_core
 xload ifp ifn vbp vdd 0 lunmix_load
 xbias iref mode nb vbp vdd 0 lunmix_bias
 vsp sp 0 0
@@ -94,24 +104,35 @@ def high_capacitance_header(header, workdir):
     return path
 
 
-def simulate(workdir, header, name, mode, tones, uncancelled=False, lo=LO_STATIC, hold=False, probes=()):
+def simulate(workdir, header, name, mode, tones, uncancelled=False, lo=LO_STATIC, hold=False, probes=(), lead_in=LEAD_IN,
+             if_probes=False):
     amplitude = [TONE_EMF if tone else 0.0 for tone in tones]
-    vectors = ("i(vsp)", "i(vsn)") + tuple(probes)
+    vectors = ("i(vsp)", "i(vsn)") + tuple(probes) + (IF_VECTORS if if_probes else ())
     deck = DECK.format(
         name=name, header=Path(header).resolve(), netlist=Path(os.environ["SIGNOFF_NETLIST"]).resolve(), lo=lo[0], gates=lo[1],
-        mode_level="{vdd}" if mode == "hl" else "0",
+        mode_level="{vdd}" if mode == "hl" else "0", core_if="qifp qifn" if if_probes else "ifp ifn",
         a1=amplitude[0], a2=amplitude[1], na1=-amplitude[0], na2=-amplitude[1], f1=F1, f2=F2,
-        extra=("cshunt nb 0 1u\n" if uncancelled else "") + (DP_HOLD if hold else ""),
-        vectors=" ".join(vectors), stop=LEAD_IN + FRAME, out=f"{name}.txt")
+        extra=("cshunt nb 0 1u\n" if uncancelled else "") + (DP_HOLD if hold else "") + (IF_PROBES if if_probes else ""),
+        vectors=" ".join(vectors), stop=lead_in + FRAME, out=f"{name}.txt")
     code, _ = wait(start(workdir, name, deck))
     if code != 0:
         raise SystemExit(f"ngspice failed on {name}, see {name}/{name}.log")
     time, values = read_wrdata(workdir / f"{name}.txt")
     spectra = []
     for column in range(len(vectors)):
-        amplitudes = tone_amplitudes(time, values[:, column], [F1, F2, F2 - F1], LEAD_IN, LEAD_IN + FRAME)
+        amplitudes = tone_amplitudes(time, values[:, column], [F1, F2, F2 - F1], lead_in, lead_in + FRAME)
         spectra.append(dict(zip(("f1", "f2", "im2"), amplitudes)))
     return spectra
+
+
+def phasors(workdir, name, columns, frequencies, lead_in):
+    """Complex amplitudes of a run's columns (sums and differences of its vectors) on the grid."""
+    time, values = read_wrdata(workdir / f"{name}.txt")
+    result = {}
+    for label, weights in columns.items():
+        signal = values @ np.asarray(weights, dtype=float)
+        result[label] = tone_phasors(time, signal, frequencies, lead_in, lead_in + FRAME)
+    return result
 
 
 def print_drains(mode, spectra, hold):
@@ -130,6 +151,34 @@ def print_drains(mode, spectra, hold):
                              f"so it is not on the drain")
 
 
+def differential(workdir, header, mode):
+    """Differential IIP2 at IFP - IFN with the LO running, and the quad's IF currents beside it."""
+    name = f"diff_{mode}"
+    spectra = simulate(workdir, header, name, mode, (True, True), lo=LO_RUNNING, lead_in=DIFF_LEAD_IN, if_probes=True)
+    time, values = read_wrdata(workdir / f"{name}.txt")
+    frame = (DIFF_LEAD_IN, DIFF_LEAD_IN + FRAME)
+    grid = (*F_IF, F2 - F1)
+    # columns: i(vsp) i(vsn) v(ifp) v(ifn) i(vqifp) i(vqifn)
+    signals = {
+        "vdiff": values[:, 2] - values[:, 3], "vcm": (values[:, 2] + values[:, 3]) / 2,
+        "iqdiff": values[:, 4] - values[:, 5], "iqcm": values[:, 4] + values[:, 5],
+    }
+    tones = {label: tone_phasors(time, signal, grid, *frame) for label, signal in signals.items()}
+    vdiff = tones["vdiff"]
+    figure = iip2_dbm(P_TONE_DBM, np.abs(vdiff[:2]), abs(vdiff[2]))
+    print(f"iip2_diff_{mode}_dbm = {figure:.2f}")
+    print(f"im2_diff_{mode}_re_uv = {1e6 * vdiff[2].real:.5f}")
+    print(f"im2_diff_{mode}_im_uv = {1e6 * vdiff[2].imag:.5f}")
+    for tone, frequency in zip(vdiff[:2], F_IF):
+        print(f"if_diff_{mode}_{frequency / 1e6:.0f}mhz_mv = {1e3 * abs(tone):.4f}")
+    print(f"im2_cm_{mode}_uv = {1e6 * abs(tones['vcm'][2]):.4f}")
+    print(f"im2_quad_diff_{mode}_ua = {1e6 * abs(tones['iqdiff'][2]):.5f}")
+    print(f"im2_quad_cm_{mode}_ua = {1e6 * abs(tones['iqcm'][2]):.5f}")
+    for side, current in zip(("sp", "sn"), spectra[:2]):
+        print(f"im2_{side}_{mode}_ua = {1e6 * current['im2']:.5f}")
+        print(f"iip2_se_{mode}_{side}_dbm = {iip2_dbm(P_TONE_DBM, [current['f1'], current['f2']], current['im2']):.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rescap", choices=("corner", "high"), default="corner",
@@ -142,9 +191,17 @@ def main():
                         help="hold DP and DN at RF with about 20 pF of MIM to ground each (bench condition)")
     parser.add_argument("--dp-swing", action="store_true",
                         help="print the RF swing at DP and DN per tone (implied by --dp-quiet)")
+    parser.add_argument("--diff", choices=("hl", "lp"),
+                        help="differential IIP2 at IFP - IFN in this mode, LO running, and nothing else")
     args = parser.parse_args()
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
+    if args.diff:
+        try:
+            differential(workdir, header, args.diff)
+        except SpectrumError as error:
+            raise SystemExit(f"twotone: {error}")
+        return
     if args.rescap == "high":
         header = high_capacitance_header(header, workdir)
     lo = LO_RUNNING if args.lo == "running" else LO_STATIC

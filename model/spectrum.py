@@ -81,6 +81,10 @@ def read_wrdata(path):
     time = scales[:, 0]
     if np.any(scales[:, 1:] != time[:, None]):
         raise SpectrumError(f"{path}: scale columns disagree")
+    # ngspice can write the stop time twice, as its last two rows; the last one goes
+    if time.size > 2 and time[-1] == time[-2]:
+        time, values = time[:-1], values[:-1]
+        numbered = numbered[:-1]
     steps = np.diff(time)
     if np.any(steps <= 0):
         index = int(np.argmax(steps <= 0))
@@ -123,6 +127,12 @@ def _segment_kernels(z):
 
 
 def tone_amplitudes(time, signal, frequencies, start, stop):
+    """Peak amplitude of each tone over the frame [start, stop]."""
+    return np.abs(tone_phasors(time, signal, frequencies, start, stop))
+
+
+def tone_phasors(time, signal, frequencies, start, stop):
+    """Complex amplitude of each tone over the frame, its phase taken from the frame's start."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
@@ -165,7 +175,7 @@ def tone_amplitudes(time, signal, frequencies, start, stop):
         phase = np.exp(-1j * omega * offset[:-1])
         integral = np.sum(steps * phase * (samples[:-1] * first + samples[1:] * second))
         scale = 1.0 if frequency == 0 else 2.0
-        amplitudes.append(scale * abs(integral) / length)
+        amplitudes.append(scale * integral / length)
     return np.array(amplitudes)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.spectrum import SpectrumError, iip2_dbm, iip3_dbm, read_wrdata, tone_amplitudes
+from model.spectrum import SpectrumError, iip2_dbm, iip3_dbm, read_wrdata, tone_amplitudes, tone_phasors
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -251,3 +251,26 @@ def test_cli_prints_amplitudes(tmp_path):
     assert [float(row[0]) for row in rows] == [1e8, 2e8]
     assert abs(db(float(rows[0][1]), 1e-3)) < 0.1
     assert float(rows[1][1]) < 1e-6
+
+
+def test_repeated_stop_row_dropped(tmp_path):
+    time = np.linspace(0, FRAME[1], 3001)
+    signal = np.cos(2 * np.pi * 1e8 * time)
+    path = write_wrdata(tmp_path / "stop.txt", np.append(time, time[-1]), [np.append(signal, signal[-1] + 1e-6)])
+    read_time, values = read_wrdata(path)
+    assert read_time.size == time.size and values.shape == (time.size, 1)
+
+    # a repeat anywhere else still fails
+    path = write_wrdata(tmp_path / "middle.txt", np.insert(time, 10, time[10]), [np.insert(signal, 10, 0.0)])
+    with pytest.raises(SpectrumError, match="does not increase"):
+        read_wrdata(path)
+
+
+def test_phasor_sign_and_phase():
+    time = random_grid(seed=4, stop=FRAME[1])
+    phase = 0.7
+    signal = 1e-3 * np.cos(2 * np.pi * IM2 * (time - FRAME[0]) + phase)
+    (forward,) = tone_phasors(time, signal, [IM2], *FRAME)
+    (backward,) = tone_phasors(time, -signal, [IM2], *FRAME)
+    assert abs(forward - 1e-3 * np.exp(1j * phase)) < 1e-6
+    assert abs(backward + forward) < 1e-9
