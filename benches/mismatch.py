@@ -14,6 +14,7 @@ from model.mismatch import (MismatchError, batch_header, imbalance, main_bias_of
                             mismatch_off, mismatch_switch, pair_offset, read_raw, slope, spread, vector, worst_low)
 from model.netlist import (NetlistError, bias_ratio, core_groups, flatten, lobuf_groups, load_groups,  # noqa: E402
                            read_subcircuits)
+from model.ifside import collect_if_side, start_if_side  # noqa: E402
 from model.simulate import ModelError, start, wait  # noqa: E402
 
 COPIES = 1000
@@ -51,13 +52,13 @@ def remap(device, mapping, name):
     return device_line(device, name, nets)
 
 
-def build_deck(groups, copies, header, gate_level, ibs):
+def build_deck(groups, copies, header, gate_level, ibs, bleed_gate):
     lines = [f"mismatch copies {copies[0]} to {copies[-1]} of the matched parts", f".include {header}", ""]
     lines += ["vdd vdd 0 {vdd}", "iset 0 ctl dc " + repr(ibs["hl"]), "vctl ctl 0 0",
               f"vlob lob 0 {{{CROSSING}*vdd}}", "vdiff loa lob 0",
               f"vif vif 0 {{vdd - {LOAD_DROP}}}",
               f"vgrhi grhi 0 {gate_level + GATE_RES_DROP / 2}", f"vgrlo grlo 0 {gate_level - GATE_RES_DROP / 2}",
-              "vcap cap 0 dc 0 ac 1", ""]
+              "vcap cap 0 dc 0 ac 1", f"vbpx vbpx 0 {bleed_gate!r}", ""]
     for k in copies:
         lines.append(f"* COPY {k}")
 
@@ -89,6 +90,14 @@ def build_deck(groups, copies, header, gate_level, ibs):
                 for index, device in enumerate(parts):
                     ends = [supply if net == high else probe for net in device.nets[:2]]
                     lines.append(device_line(device, f"{probe}_{index}", ends + ["0"]))
+        # bleeds: gates at the nominal VBP, drains at the IF level
+        for side in ("p", "n"):
+            devices, _ = groups[f"bleed_{side}"]
+            probe = f"bl{side}_{k}"
+            lines.append(f"v{probe} {probe} vif 0")
+            for index, device in enumerate(devices):
+                ends = [probe, "vbpx", "vdd", "vdd"]
+                lines.append(device_line(device, f"{probe}_{index}", ends))
         for group in ("cin", "cb"):
             for side in ("p", "n"):
                 parts, _ = groups[f"{group}_{side}"]
@@ -193,6 +202,10 @@ def copy_figures(sweeps, ac, copies, ratio):
         for side in ("p", "n"):
             rows[f"{group}_{side}_ohm"] = values[side]
         rows[f"{group}_imbalance_pct"] = 100 * imbalance(values["p"], values["n"])
+    bleeds = {side: current(f"vbl{side}") for side in ("p", "n")}
+    for side in ("p", "n"):
+        rows[f"bleed_{side}_ma"] = 1e3 * bleeds[side]
+    rows["bleed_imbalance_pct"] = 100 * imbalance(bleeds["p"], bleeds["n"])
     for group in ("cin", "cb"):
         values = {}
         for side in ("p", "n"):
@@ -225,6 +238,7 @@ SPREADS = [
     ("main_bias_gate_n_lp_mv", "main_bias_gate_offset_lp_n", "mv"),
     ("gm_imbalance_pct", "gm_imbalance", "pct"),
     ("rl_imbalance_pct", "rl_imbalance", "pct"),
+    ("bleed_imbalance_pct", "bleed_imbalance", "pct"),
     ("re_imbalance_pct", "re_imbalance", "pct"),
     ("rb_imbalance_pct", "rb_imbalance", "pct"),
     ("cin_imbalance_pct", "cin_imbalance", "pct"),
@@ -250,7 +264,7 @@ def print_figures(rows, mismatch_on):
     print(f"lo_idle_wrong_copies = {int(np.sum(margin <= 0))}")
 
 
-def simulate(workdir, groups, header_text, copies, batch, gate_level, ratio):
+def simulate(workdir, groups, header_text, copies, batch, gate_level, ratio, bleed_gate):
     header = workdir / f"header_{batch:02d}.spice"
     try:
         header.write_text(batch_header(header_text, batch) + "\n")
@@ -258,7 +272,7 @@ def simulate(workdir, groups, header_text, copies, batch, gate_level, ratio):
         raise SystemExit(f"mismatch: {error}")
     name = f"mismatch_{batch:02d}"
     ibs = {mode: 2 * current / ratio for mode, current in MAIN_CURRENT.items()}
-    deck = build_deck(groups, copies, header.resolve(), gate_level, ibs)
+    deck = build_deck(groups, copies, header.resolve(), gate_level, ibs, bleed_gate)
     code, _ = wait(start(workdir, name, deck))
     if code != 0:
         raise SystemExit(f"mismatch: ngspice failed, see {name}/{name}.log")
@@ -273,22 +287,37 @@ def simulate(workdir, groups, header_text, copies, batch, gate_level, ratio):
 
 # DIFFERENTIAL IIP2
 
-def nominal_run(workdir, groups, header_text, netlist, gate_level, ratio):
-    """The model in both modes and one copy of the matched parts at the corner, mismatch off."""
+def nominal_run(workdir, groups, header_text, netlist, gate_level, ratio, if_side_too):
+    """The model in both modes, with the IF side's two-tone runs if asked, and one copy of the
+    matched parts at the corner, mismatch off."""
     folder = (workdir / "nominal").resolve()
     folder.mkdir(exist_ok=True)
     # The nominal must not be one of the mismatched samples, so its header has the switch at 0.
     text = mismatch_off(header_text)
     header = folder / "header.spice"
     header.write_text(text)
-    results = run_corner(folder, header, netlist)
-    parts = simulate(folder, groups, text, [0], 0, gate_level, ratio)
+    started = start_if_side(folder, header, netlist) if if_side_too else []
+    try:
+        results = run_corner(folder, header, netlist)
+    except ModelError:
+        for deck in started:
+            wait(deck)
+        raise
+    point = results["hl"].operating_point
+    side = collect_if_side(folder, started, point["vdd"]) if started else None
+    parts = simulate(folder, groups, text, [0], 0, gate_level, ratio, point["vbp"])
     cin = 1e-15 * float(parts["cin_p_ff"][0] + parts["cin_n_ff"][0]) / 2
-    return results, {mode: nominal_of(result, cin) for mode, result in results.items()}
+    return results, {mode: nominal_of(result, cin) for mode, result in results.items()}, side, point["vbp"]
 
 
-def print_iip2(results, nominals, figures, shares):
+def print_iip2(results, nominals, figures, shares, side):
     hl, nominal = results["hl"], nominals["hl"]
+    print(f"nominal_iip2_diff_hl_dbm = {side.p_in_dbm + 20 * math.log10(side.wanted / abs(side.vd0)):.2f}")
+    print(f"nominal_im2_diff_hl_uv = {1e6 * abs(side.vd0):.3f}")
+    print(f"nominal_im2_cm_hl_uv = {1e6 * abs(side.vcm0):.2f}")
+    print(f"nominal_if_dc_offset_mv = {1e3 * side.vdc0:.3f}")
+    print(f"im2_per_if_offset_uv_per_mv = {1e3 * abs(side.s_vdc):.3f}")
+    print(f"im2_per_switch_offset_uv_per_mv = {1e3 * abs(side.s_switch):.3f}")
     print(f"nominal_pair_duty_pct = {100 * nominal.duty:.3f}")
     print(f"nominal_phase_duty_pct = {100 * hl.duty:.2f}")
     print(f"nominal_slope_v_per_ns = {1e-9 * nominal.slope:.3f}")
@@ -327,11 +356,19 @@ def main():
     except (OSError, NetlistError) as error:
         raise SystemExit(f"mismatch: {error}")
 
+    # the nominal first, for the bleed gate level of the copies
+    try:
+        results, nominals, side, bleed_gate = nominal_run(workdir, groups, header_text, netlist, args.gate_level,
+                                                          ratio, mismatch_on)
+    except (ModelError, MismatchError) as error:
+        raise SystemExit(f"mismatch: {error}")
+
     rows = {}
     try:
         for batch, first in enumerate(range(0, args.copies, BATCH)):
             copies = list(range(first, min(first + BATCH, args.copies)))
-            for column, values in simulate(workdir, groups, header_text, copies, batch, args.gate_level, ratio).items():
+            figures = simulate(workdir, groups, header_text, copies, batch, args.gate_level, ratio, bleed_gate)
+            for column, values in figures.items():
                 rows.setdefault(column, []).append(values)
         rows = {column: np.concatenate(parts) for column, parts in rows.items()}
     except MismatchError as error:
@@ -343,13 +380,16 @@ def main():
     # each copy's IIP2 needs mismatch, since a balanced copy has no differential IM2
     if mismatch_on:
         try:
-            results, nominals = nominal_run(workdir, groups, header_text, netlist, args.gate_level, ratio)
-            iip2s = {mode: copies_iip2(nominals[mode], rows, mode) for mode in nominals}
+            h_if = complex(results["hl"].h_load_grid[1])
+            iip2s = {mode: copies_iip2(nominals[mode], rows, mode, side if mode == "hl" else None, h_if)
+                     for mode in nominals}
             figures = {mode: summary(values) for mode, values in iip2s.items()}
             shares = {mode: share_over(values, SE_LIMIT_DBM[mode]) for mode, values in iip2s.items()}
         except (ModelError, MismatchError) as error:
             raise SystemExit(f"mismatch: {error}")
         rows["iip2_diff_hl_dbm"] = iip2s["hl"]["iip2_diff_dbm"]
+        rows["im2_diff_hl_re_uv"] = 1e6 * iip2s["hl"]["im2_diff"].real
+        rows["im2_diff_hl_im_uv"] = 1e6 * iip2s["hl"]["im2_diff"].imag
         for mode, values in iip2s.items():
             suffix = "" if mode == "hl" else f"_{mode}"
             rows[f"iip2_se_p{suffix}_dbm"] = values["iip2_se_p_dbm"]
@@ -368,7 +408,7 @@ def main():
     except MismatchError as error:
         raise SystemExit(f"mismatch: {error}")
     if mismatch_on:
-        print_iip2(results, nominals, figures, shares)
+        print_iip2(results, nominals, figures, shares, side)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from model.noise import SOURCE_HALF_OHM, ModelError
+from model.ifside import if_offset
 from model.transconductor import P_TONE_DBM
 
 RANK = 10                   # the 10th worst of 1000 copies is the worst 1 %
@@ -21,6 +22,7 @@ LO_GATE_AMPLITUDE = 0.358
 COLUMNS = ("main_bias_gate_p_mv", "main_bias_gate_n_mv", "imain_p_ma", "imain_n_ma", "gm_p_ms", "gm_n_ms",
            "gm_imbalance_pct", "rl_imbalance_pct", "cin_imbalance_pct", "switch_offset_p_mv", "switch_offset_n_mv",
            "lo_trip_offset_p_mv", "lo_trip_offset_n_mv")
+IF_COLUMNS = ("rl_p_ohm", "rl_n_ohm", "bleed_p_ma", "bleed_n_ma")
 
 
 @dataclass
@@ -117,16 +119,6 @@ def pair_shares(duty, switch_p, switch_n, trip_p, trip_n, slope, period, lo_gate
     return d_p, d_n
 
 
-def differential_im2(i2_p, i2_n, d_p, d_n, rl_imbalance):
-    """IM2 current into IFP less IFN. rl_imbalance is (R_L,p - R_L,n) over their mean."""
-    return (2 * d_p - 1) * i2_p - (2 * d_n - 1) * i2_n + rl_imbalance / 2 * (i2_p + i2_n)
-
-
-def wanted_current(i1_p, i1_n, duty):
-    """IF current into IFP less IFN from the RF currents of the two sides."""
-    return 2 / math.pi * np.sin(math.pi * duty) * (i1_p - i1_n)
-
-
 def iip2(p_in_dbm, wanted, im2):
     """P_in + 20 log10(wanted / IM2); a copy whose IM2 is exactly zero gets +inf."""
     wanted, im2 = np.abs(wanted), np.abs(im2)
@@ -148,9 +140,8 @@ def mode_column(column, mode):
     return f"{stem}_{mode}_{unit}"
 
 
-def copies_iip2(nominal, copies, mode="hl"):
-    """Differential and single-ended IIP2 (dBm) of every copy, in one mode."""
-    copies = {column: copies[mode_column(column, mode)] for column in COLUMNS}
+def side_currents(nominal, copies):
+    """Each side's RF and IM2 current of every copy, and the pairs' shares."""
     gm_mean = (copies["gm_p_ms"] + copies["gm_n_ms"]) / 2
     vmm = (copies["imain_p_ma"] - copies["imain_n_ma"]) / gm_mean       # mA / mS = V
     w_p, w_n = effective_offsets(1e-3 * copies["main_bias_gate_p_mv"], 1e-3 * copies["main_bias_gate_n_mv"], vmm)
@@ -165,13 +156,57 @@ def copies_iip2(nominal, copies, mode="hl"):
     d_p, d_n = pair_shares(nominal.duty, 1e-3 * copies["switch_offset_p_mv"], 1e-3 * copies["switch_offset_n_mv"],
                            1e-3 * copies["lo_trip_offset_p_mv"], 1e-3 * copies["lo_trip_offset_n_mv"],
                            nominal.slope, nominal.period, nominal.lo_gate_amplitude)
-    im2 = differential_im2(i2_p, i2_n, d_p, d_n, copies["rl_imbalance_pct"] / 100)
-    wanted = wanted_current(nominal.i1, -nominal.i1, nominal.duty)
-    return {
-        "iip2_diff_dbm": iip2(nominal.p_in_dbm, wanted, im2),
+    return i1_p, i1_n, i2_p, i2_n, d_p, d_n
+
+
+def if_im2(nominal, side, h_if, copies, i2_p, i2_n, d_p, d_n):
+    """10 MHz IM2 of v(IFP) - v(IFN) of every copy (V), on the IF side's transient frame.
+
+    The nominal circuit's own IM2 (the drawn core's asymmetry among it) is side.vd0. Mismatch adds
+    the pairs' shares of the main devices' IM2 through the load, the IF DC offset, R_L imbalance
+    on the common-mode IM2 at the IF pins, and the switch offsets' own IM2 in the pairs."""
+    # shares of each side's IM2, scaled to the transient's own IM2 currents
+    relative_p, relative_n = i2_p / nominal.i2, i2_n / nominal.i2
+    drawn = (2 * d_p - 1) * side.i2[0] * relative_p - (2 * d_n - 1) * side.i2[1] * relative_n
+    balanced = (2 * nominal.duty - 1) * (side.i2[0] - side.i2[1])
+    shares = h_if / 2 * (drawn - balanced)
+
+    # DC offset at the IF from the copy's imbalance alone
+    r_p, r_n = copies["rl_p_ohm"], copies["rl_n_ohm"]
+    i_p, i_n = 1e-3 * copies["imain_p_ma"], 1e-3 * copies["imain_n_ma"]
+    bleed_p, bleed_n = 1e-3 * copies["bleed_p_ma"], 1e-3 * copies["bleed_n_ma"]
+    offset = if_offset(r_p, r_n, i_p, i_n, d_p, d_n, bleed_p, bleed_n, side.vdd)
+    mean = [(a + b) / 2 for a, b in ((r_p, r_n), (i_p, i_n), (bleed_p, bleed_n))]
+    offset -= if_offset(mean[0], mean[0], mean[1], mean[1], nominal.duty, nominal.duty, mean[2], mean[2], side.vdd)
+
+    switches = 1e-3 * (copies["switch_offset_p_mv"] - copies["switch_offset_n_mv"])
+    return (side.vd0 + shares + side.s_vdc * offset + copies["rl_imbalance_pct"] / 100 * side.vcm0
+            + side.s_switch * switches)
+
+
+def copies_iip2(nominal, copies, mode="hl", side=None, h_if=None):
+    """Single-ended IIP2 (dBm) of every copy in one mode, and with the IF side's figures of the
+    same mode, the differential IIP2 too."""
+    copies = {column: copies[mode_column(column, mode)] for column in COLUMNS + IF_COLUMNS
+              if mode_column(column, mode) in copies}
+    missing = [column for column in COLUMNS if column not in copies]
+    if missing:
+        raise ModelError(f"the copies lack {', '.join(missing)}")
+    i1_p, i1_n, i2_p, i2_n, d_p, d_n = side_currents(nominal, copies)
+    result = {
         "iip2_se_p_dbm": iip2(nominal.p_in_dbm, i1_p, i2_p),
         "iip2_se_n_dbm": iip2(nominal.p_in_dbm, i1_n, i2_n),
     }
+    if side is not None:
+        missing = [column for column in IF_COLUMNS if column not in copies]
+        if missing:
+            raise ModelError(f"the copies lack {', '.join(missing)}")
+        im2 = if_im2(nominal, side, h_if, copies, i2_p, i2_n, d_p, d_n)
+        # the sides are driven in antiphase, so their RF currents add in the IF difference
+        wanted = side.wanted * (i1_p + i1_n) / (2 * nominal.i1)
+        result["iip2_diff_dbm"] = iip2(side.p_in_dbm, wanted, im2)
+        result["im2_diff"] = im2
+    return result
 
 
 # SUMMARY
@@ -187,21 +222,24 @@ def worst(values, rank=RANK):
 
 
 def summary(result, rank=RANK):
-    """The 10th worst and median differential IIP2, and the spread of each copy's worse side."""
-    tenth = worst(result["iip2_diff_dbm"], rank)
-    if not math.isfinite(tenth):
-        raise ModelError(f"fewer than {rank} copies have any differential IM2; is mismatch off?")
+    """The spread of each copy's worse single-ended side and, where the result has them, the 10th
+    worst and the median differential IIP2."""
     single = np.minimum(result["iip2_se_p_dbm"], result["iip2_se_n_dbm"])
     if not np.all(np.isfinite(single)):
         raise ModelError("a copy has no single-ended IM2")
     mean, sigma = float(np.mean(single)), float(np.std(single, ddof=1))
-    return {
-        "iip2_diff_dbm": tenth,
-        "iip2_diff_median_dbm": float(np.median(result["iip2_diff_dbm"])),
+    figures = {
         "iip2_se_mean_dbm": mean,
         "iip2_se_sigma_db": sigma,
         "iip2_se_3sigma_dbm": mean - 3 * sigma,
     }
+    if "iip2_diff_dbm" in result:
+        tenth = worst(result["iip2_diff_dbm"], rank)
+        if not math.isfinite(tenth):
+            raise ModelError(f"fewer than {rank} copies have any differential IM2")
+        figures["iip2_diff_dbm"] = tenth
+        figures["iip2_diff_median_dbm"] = float(np.median(result["iip2_diff_dbm"]))
+    return figures
 
 
 def share_over(result, limit_dbm):
@@ -210,5 +248,6 @@ def share_over(result, limit_dbm):
     return 100 * float(np.mean(single >= limit_dbm))
 
 
-def copies_summary(nominal, path):
-    return summary(copies_iip2(nominal, read_copies(Path(path))))
+def copies_summary(nominal, path, side=None, h_if=None):
+    columns = COLUMNS + (IF_COLUMNS if side is not None else ())
+    return summary(copies_iip2(nominal, read_copies(Path(path), columns), side=side, h_if=h_if))

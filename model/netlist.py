@@ -167,8 +167,14 @@ def core_groups(devices):
 
 
 def load_groups(devices):
-    return {f"rl_{side}": (_need(_two_terminal(devices, "res", "vdd", out), f"R_L on {out}"), {})
-            for side, out in (("p", "ifp"), ("n", "ifn"))}
+    """R_L and the bleed of each side."""
+    groups = {}
+    for side, out in (("p", "ifp"), ("n", "ifn")):
+        groups[f"rl_{side}"] = (_need(_two_terminal(devices, "res", "vdd", out), f"R_L on {out}"), {})
+        bleed = [device for device in devices if device.kind == "pfet" and device.nets[0] == out
+                 and device.nets[2] == "vdd"]
+        groups[f"bleed_{side}"] = (_need(bleed, f"bleed on {out}"), {})
+    return groups
 
 
 def lobuf_groups(devices):
@@ -206,3 +212,44 @@ def bias_ratio(groups):
         raise NetlistError(f"main to bias width ratio differs between sides: {ratios[0]:.4f} and {ratios[1]:.4f}")
     return ratios[0]
 
+
+
+# GATE OFFSET
+
+def offset_gates(text, cell, devices, name, volts):
+    """The netlist with each device's gate behind a series source, so the device sees its gate net
+    less volts. devices come from flatten(read_subcircuits(text), cell) and share one gate net."""
+    subcircuits = read_subcircuits(text)
+    gate = _single_net([device.nets[1] for device in devices], "gate of the offset devices")
+    targets = {}
+    for device in devices:
+        *path, instance = device.name.split(".")
+        owner = cell
+        for step in path:
+            line = next((line for line in subcircuits[owner][1] if line.split()[0] == step), None)
+            if line is None:
+                raise NetlistError(f"{device.name}: no instance {step} in {owner}")
+            owner = _split_instance(line)[2]
+        targets.setdefault(owner, set()).add(instance)
+
+    # the gate net as the owning subcircuit names it
+    lines, owner, found, placed = [], None, 0, set()
+    for line in _logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            owner = words[1]
+        elif words[0] == ".ends":
+            owner = None
+        if owner in targets and words[0] in targets[owner]:
+            instance, nets, model, params = _split_instance(line)
+            local = nets[1]
+            nets[1] = f"{local}_{name}"
+            line = " ".join([instance, *nets, model, params])
+            found += 1
+            if owner not in placed:
+                lines.append(f"v{name} {local} {local}_{name} dc {float(volts):.9g}")
+                placed.add(owner)
+        lines.append(line)
+    if found != len(devices):
+        raise NetlistError(f"offset on {gate}: {found} of {len(devices)} device lines found")
+    return "\n".join(lines) + "\n"
