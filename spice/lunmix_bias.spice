@@ -32,13 +32,21 @@ xmhlsw NB MODE hld VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=
 xchlsw hld NB sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
 * BLEED REFERENCE
-* 45 uA into a diode of 8 fingers matching the bleed's 100 at 0.5 mA. The diode and
+* 180 uA into a diode of 64 fingers matching the bleed's 200 at 0.5 mA. The diode and
 * its sink stay biased in mode 0, and only VBP is cut off and pulled to VDD. A sink
 * switched off at its drain pulled charge out of IREF and dipped the main current.
-xmnbl blref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=2 nf=8 ad=2.09 as=2.61 pd=16.72 ps=20.88
-xmpbl blref blref VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=10.44 pd=66.32 ps=79.6
-xmnblsw VBP MODE blref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmbloff VBP MODE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The bleed gates' charge turns the IF swing into a 10 MHz IM2 voltage on VBP, which
+* the bleeds' gm gives back to both IF pins. At 45 uA and a 4 um switch VBP stood
+* 2.3 kohm high (about 0.55 kohm of it the switch); four times the diode current and a
+* 16 um switch bring it to 0.53 kohm and VBP's IM2 from 43 to 15 uV, and VBP slews
+* twice as fast onto the doubled bleed gates at a MODE rise. The sink keeps the 1.8 um
+* fingers of the 45 uA one, 32 of them.
+xmnbl blref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=57.6 l=2 nf=32 ad=8.352 as=8.874 pd=66.88 ps=71.06
+xmpbl blref blref VDD VDD sky130_fd_pr__pfet_01v8 w=512 l=0.5 nf=64 ad=74.24 as=76.56 pd=530.56 ps=547.14
+xmnblsw VBP MODE blref VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* The pull-up is 4 um for the doubled bleed gates: at 2 um VBP rose half as fast after
+* a MODE fall, and the main current ran 0.2 % under its low-power value at ff_cold.
+xmbloff VBP MODE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DRAIN TRACKING
 * The main devices sit at DP, one switch Vgs under the rail, and the bias devices at
