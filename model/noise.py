@@ -244,7 +244,8 @@ def classify(cell, devices):
                       if device.kind == "nfet" and {device.nets[0], device.nets[2]} & {"sp", "sn"}}
         rule = partial(_core, main_gates=main_gates)
     elif cell == "lunmix_load":
-        known = {device.name: "rl" for parts, _ in load_groups(devices).values() for device in parts}
+        known = {device.name: group.split("_")[0] for group, (parts, _) in load_groups(devices).items()
+                 for device in parts}
         rule = _bleed
     else:
         known = {}

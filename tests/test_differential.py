@@ -5,9 +5,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model.differential import (Nominal, copies_iip2, copies_summary, differential_im2, effective_offsets,
-                                gate_amplitudes, iip2, nominal_of, pair_shares, read_copies, summary,
-                                wanted_current, worst)
+from model.differential import (IF_COLUMNS, COLUMNS, Nominal, copies_iip2, copies_summary, effective_offsets,
+                                gate_amplitudes, iip2, nominal_of, pair_shares, read_copies, summary, worst)
+from model.ifside import IfSide, if_offset
 from model.noise import ModelError
 
 CASES = Path(__file__).resolve().parent / "cases" / "differential"
@@ -18,41 +18,33 @@ I2_N = complex(0.7e-6, -1.0e-7)
 PERIOD = 1 / 2.4e9
 SLOPE = 50e9
 
+SIDE = IfSide(vd0=complex(2e-6, -1e-6), vcm0=complex(6e-4, 1.5e-4), wanted=0.13, vdc0=0.0,
+              i2=(complex(3.3e-7, -0.8e-7), complex(3.1e-7, -1.2e-7)), s_vdc=complex(3.7e-3, -1e-3),
+              s_switch=complex(-3.1e-3, 0.7e-3), vdc_inject=5.7e-3, vdd=1.8)
+H_IF = complex(-1100, 240)      # V/A, v(IFP) - v(IFN) per A drawn from DP into DN at 10 MHz
+
 NOMINAL = Nominal(i1=1.2e-3, i2=complex(3e-7, -1e-7), di2_dvos=complex(2e-5, 5e-6), duty=0.52, slope=SLOPE,
                   period=PERIOD, p_in_dbm=-25.0, divider=complex(0.78, -0.12), cin=0.61e-12)
 
 
-# DIFFERENTIAL IM2
+# IF DC OFFSET
 
-@pytest.mark.parametrize("duty", [0.3, 0.5, 0.53, 0.7])
-def test_equal_sides_with_complementary_phases_cancel(duty):
-    assert differential_im2(I2_P, I2_P, duty, duty, 0.0) == 0
-    assert iip2(-25.0, 1e-3, differential_im2(I2_P, I2_P, duty, duty, 0.0)) == math.inf
-
-
-def test_unequal_sides_leave_the_duty_term():
-    im2 = differential_im2(I2_P, I2_N, 0.53, 0.53, 0.0)
-    assert im2 == pytest.approx(0.06 * (I2_P - I2_N), rel=1e-12)
-    assert differential_im2(I2_P, I2_N, 0.5, 0.5, 0.0) == 0
+def test_if_offset_of_unequal_resistors_against_the_thevenin_answer():
+    # both sides draw 0.5 mA net; apart, the IF nodes differ by -0.5 mA (R_p - R_n), and the
+    # 10 kohm across them divides that by its share of the loop
+    r_p, r_n = 765.58, 750.42
+    expected = -0.5e-3 * (r_p - r_n) * 10e3 / (10e3 + r_p + r_n)
+    assert if_offset(r_p, r_n, 1e-3, 1e-3, 0.52, 0.52, 0.5e-3, 0.5e-3, 1.8) == pytest.approx(expected, rel=1e-12)
+    assert if_offset(r_n, r_p, 1e-3, 1e-3, 0.52, 0.52, 0.5e-3, 0.5e-3, 1.8) == pytest.approx(-expected, rel=1e-12)
 
 
-def test_load_imbalance_alone_gives_the_load_term():
-    # R_L,p 2 % over R_L,n: the common IM2 current makes IFP fall further, which is IM2 into IFP
-    im2 = differential_im2(I2_P, I2_N, 0.5, 0.5, 0.02)
-    assert im2 == pytest.approx(0.01 * (I2_P + I2_N), rel=1e-12)
-
-
-def test_each_pair_takes_its_own_share():
-    # pair p sends d_p to IFP, pair n sends d_n to IFN
-    im2 = differential_im2(I2_P, I2_N, 0.6, 0.45, 0.0)
-    assert im2 == pytest.approx(0.2 * I2_P + 0.1 * I2_N, rel=1e-12)
-
-
-def test_wanted_current_of_a_differential_drive():
-    i1 = 1.2e-3
-    for duty in (0.5, 0.53):
-        assert wanted_current(i1, -i1, duty) == pytest.approx(2 / math.pi * math.sin(math.pi * duty) * 2 * i1)
-    assert wanted_current(i1, -i1, 0.5) == pytest.approx(4 / math.pi * i1)
+def test_if_offset_of_bleed_and_shares():
+    # a bleed that sources 5 uA more into IFP lifts it; pair p sending more of its current to IFP lowers it
+    r = 758.0
+    loop = 10e3 / (10e3 + 2 * r)
+    assert if_offset(r, r, 1e-3, 1e-3, 0.5, 0.5, 0.505e-3, 0.5e-3, 1.8) == pytest.approx(5e-6 * r * loop, rel=1e-12)
+    assert if_offset(r, r, 1e-3, 1e-3, 0.51, 0.5, 0.5e-3, 0.5e-3, 1.8) == pytest.approx(-0.02e-3 * r * loop,
+                                                                                       rel=1e-12)
 
 
 # OFFSETS AND SHARES
@@ -105,23 +97,36 @@ def test_gate_amplitude_follows_cin_through_the_divider():
 # COPIES
 
 def test_copies_give_the_known_answers():
-    copies = read_copies(COPIES)
-    result = copies_iip2(NOMINAL, copies)
+    copies = read_copies(COPIES, COLUMNS + IF_COLUMNS)
+    result = copies_iip2(NOMINAL, copies, side=SIDE, h_if=H_IF)
     i1, i2, duty = NOMINAL.i1, NOMINAL.i2, NOMINAL.duty
-    wanted = 2 / math.pi * math.sin(math.pi * duty) * 2 * i1
-    im2 = [0.0,                                                 # balanced
-           0.02 * i2,                                           # R_L 2 %
-           -2 * 2 * 2e-3 / (SLOPE * PERIOD) * i2,               # switch pair p 2 mV
-           (2 * duty - 1) * NOMINAL.di2_dvos * (1 / 3 * 1e-3),  # main device p 1/3 mV
-           (2 * duty - 1) * 0.02 * i2,                          # gm 2 %
-           0.0]                                                 # trip p 3.5 mV moves both pairs alike
-    expected = [-25 + 20 * math.log10(wanted / abs(value)) if value else math.inf for value in im2]
-    assert result["iip2_diff_dbm"][:6] == pytest.approx(expected, abs=1e-9)
+    r = 758.0
+    loop = 10e3 / (10e3 + 2 * r)
+    shift = -2 * 2e-3 / (SLOPE * PERIOD)       # pair p's share with its LOP switch 2 mV weaker
+    im2 = {
+        0: SIDE.vd0,                                                                        # balanced
+        1: SIDE.vd0 + SIDE.s_vdc * -0.5e-3 * (765.58 - 750.42) * 10e3 / (10e3 + 765.58 + 750.42)
+        + 0.02 * SIDE.vcm0,                                                                 # R_L 2 %
+        2: SIDE.vd0 + H_IF / 2 * 2 * shift * SIDE.i2[0] + SIDE.s_vdc * -r * 2 * shift * 1e-3 * loop
+        + SIDE.s_switch * 2e-3,                                                             # switch pair p 2 mV
+        7: SIDE.vd0 + SIDE.s_vdc * 5e-6 * r * loop,                                         # bleed p 1 %
+    }
+    for copy, value in im2.items():
+        assert result["im2_diff"][copy] == pytest.approx(value, rel=1e-9, abs=1e-15)
+        expected = -25 + 20 * math.log10(SIDE.wanted / abs(value))
+        assert result["iip2_diff_dbm"][copy] == pytest.approx(expected, abs=1e-9)
+
+    # a factor of 2 or a sign on any term moves the figure
+    assert abs(result["iip2_diff_dbm"][1] - result["iip2_diff_dbm"][0]) > 1
+    assert abs(result["iip2_diff_dbm"][2] - result["iip2_diff_dbm"][0]) > 1
+
+    # without the IF side the model gives single-ended figures only
+    assert "iip2_diff_dbm" not in copies_iip2(NOMINAL, copies)
+    with pytest.raises(ModelError, match="bleed_p_ma"):
+        copies_iip2(NOMINAL, read_copies(COPIES), side=SIDE, h_if=H_IF)
 
     # Cin 2 %
     a_p, a_n = gate_amplitudes(NOMINAL.divider, NOMINAL.cin, 2.435e9, 0.02)
-    cin_im2 = (2 * duty - 1) * i2 * (a_p ** 2 - a_n ** 2)
-    assert result["iip2_diff_dbm"][6] == pytest.approx(-25 + 20 * math.log10(wanted / abs(cin_im2)), abs=1e-9)
 
     single = -25 + 20 * math.log10(i1 / abs(i2))
     assert result["iip2_se_p_dbm"][0] == pytest.approx(single) and result["iip2_se_n_dbm"][0] == pytest.approx(single)
@@ -139,11 +144,11 @@ def test_nominal_takes_the_pair_duty_not_the_phase_duty():
     assert nominal.duty == 0.5
     assert (nominal.slope, nominal.period, nominal.p_in_dbm, nominal.cin) == (SLOPE, PERIOD, -25.0, NOMINAL.cin)
 
-    # equal pairs then send equal shares either way, so a gm imbalance leaves no differential IM2
-    result = copies_iip2(nominal, read_copies(COPIES))
-    assert result["iip2_diff_dbm"][4] == math.inf
-    assert result["iip2_diff_dbm"][1] == pytest.approx(-25 + 20 * math.log10(4 / math.pi / 0.02 * NOMINAL.i1
-                                                                             / abs(NOMINAL.i2)))
+    # equal pairs then send equal shares either way, so a gm imbalance adds nothing to the
+    # nominal circuit's own IM2
+    result = copies_iip2(nominal, read_copies(COPIES, COLUMNS + IF_COLUMNS), side=SIDE, h_if=H_IF)
+    assert result["im2_diff"][4] == pytest.approx(SIDE.vd0, rel=1e-12)
+    assert result["im2_diff"][0] == pytest.approx(SIDE.vd0, rel=1e-12)
 
 
 def test_tenth_worst_in_either_order():
@@ -170,13 +175,13 @@ def test_summary_of_the_copies():
     sigma = np.std(np.minimum(side_p, side_n), ddof=1)
     assert figures["iip2_se_sigma_db"] == pytest.approx(sigma)
     assert figures["iip2_se_3sigma_dbm"] == pytest.approx(29.0 - 3 * sigma)
-    with pytest.raises(ModelError, match="mismatch off"):
+    with pytest.raises(ModelError, match="any differential IM2"):
         summary({"iip2_diff_dbm": np.full(1000, math.inf), "iip2_se_p_dbm": side_p, "iip2_se_n_dbm": side_n})
 
 
 def test_summary_from_the_file_needs_ten_copies():
     with pytest.raises(ModelError, match="at least 10"):
-        copies_summary(NOMINAL, COPIES)
+        copies_summary(NOMINAL, COPIES, SIDE, H_IF)
 
 
 # COPIES.CSV
