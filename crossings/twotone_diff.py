@@ -28,7 +28,7 @@ NEEDED = ("iip2_diff_hl_dbm", "im2_diff_hl_re_uv", "im2_diff_hl_im_uv", "if_diff
 
 # RUNS
 
-def run_figures(path):
+def run_figures(path, needed=NEEDED):
     """NAME = VALUE lines of one run's command.log, or None where the run left no log."""
     if not path.exists():
         return None
@@ -40,7 +40,7 @@ def run_figures(path):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise CrossingsError(f"{path}: unreadable figure {line.strip()!r}") from None
-    return figures if all(name in figures for name in NEEDED) else None
+    return figures if all(name in figures for name in needed) else None
 
 
 def log_path(out, label, sample=None):
@@ -80,10 +80,11 @@ def transistor_summary(samples):
     }
 
 
-def model_summary(copies):
+def model_summary(copies, figures):
     values = copies["iip2_diff_hl_dbm"]
     return {"worst": worst(values), "median": float(np.median(values)),
-            "under_pct": 100 * float(np.mean(values < LIMIT_DBM))}
+            "under_pct": 100 * float(np.mean(values < LIMIT_DBM)),
+            "nominal": figures["nominal_iip2_diff_hl_dbm"] if figures else math.nan}
 
 
 # REPORT
@@ -148,6 +149,9 @@ def write_report(samples, nominal, schematic, models, commands, run_info, path=O
                             f"{measured['fit_under_pct']:.1f} % of the fit",
          *(f"{model['under_pct']:.1f} % of copies" for model in models.values())],
         ["Worst sample (dBm)", f"{measured['worst']:+.2f}", *("" for _ in models)],
+        ["No mismatch (dBm)", signed(nominal["iip2_diff_hl_dbm"]) if nominal else "no figure",
+         *(signed(model["nominal"]) if math.isfinite(model["nominal"]) else "not printed"
+           for model in models.values())],
     ]
     lines += ["Transistors against the model", "-----------------------------", ""]
     lines += [f"The model's columns are the mismatch bench's 1000 copies of each seed at {CORNER}. The limit is the",
@@ -183,9 +187,10 @@ def main():
 
     models = {}
     for seed in (1, 2):
-        path = out / "copies" / "spec" / COPIES_BENCH / f"{CORNER}_sample_{seed}" / "copies.csv"
+        folder = out / "copies" / "spec" / COPIES_BENCH / f"{CORNER}_sample_{seed}"
         try:
-            models[seed] = model_summary(read_copies(path, ("iip2_diff_hl_dbm",)))
+            models[seed] = model_summary(read_copies(folder / "copies.csv", ("iip2_diff_hl_dbm",)),
+                                         run_figures(folder / "command.log", ("nominal_iip2_diff_hl_dbm",)))
         except ModelError as error:
             raise CrossingsError(str(error)) from None
     samples = {sample: run_figures(log_path(out, "samples", sample)) for sample in range(1, args.samples + 1)}

@@ -84,6 +84,10 @@ S5  .noise at the differential IF output, LO static with one switch of each
 S6  Load imbalance: the DC resistance of the two R_L and the two bleed
     output conductances, from S1 with the mode's currents.
 
+S7  The IF side (the mismatch bench only): three two-tone transients of the
+    whole IP in high-linearity mode with the LO running, started beside S1
+    to S6 (section 3).
+
 Every simulation output is parsed strictly: a missing file, a missing
 vector, a NaN, a short sweep or a garbled number raises ModelError and the
 bench exits non-zero with the deck's name.
@@ -166,38 +170,54 @@ negative sum fails as a positive one does.
 ------------------------------------
 
 The mismatch bench gives, per copy, the main-to-bias gate offset of each
-side, the gm imbalance, R_L imbalance, Cin imbalance, each switch pair's
-offset and each LO phase's trip offset. Per copy:
+side, the gm imbalance, each R_L and each bleed current, the Cin imbalance,
+each switch pair's offset and each LO phase's trip offset. Each side's
+single-ended IM2 ratio is rho_s = rho + (d rho / d vos) w_s. Both bias
+devices feed the shared NB, so each main gate gets the mean of their IM2,
+and w_p = vos_p/2 + (vmm + vos_n)/2, w_n = vos_n/2 + (vos_p - vmm)/2, where
+vos_s is side s's main-to-bias gate offset and vmm the main-to-main offset
+(the difference of the main currents over gm). d rho / d vos comes from the
+fitted series: an offset moves a2/a1 by (3 a1 a3 - 2 a2^2)/a1^2 per volt
+(the paper's Section V, mismatch).
 
-- each side's single-ended IM2 ratio rho_s = rho + (d rho / d vos) w_s.
-  Both bias devices feed the shared NB, so each main gate gets the mean of
-  their IM2, and w_p = vos_p/2 + (vmm + vos_n)/2, w_n = vos_n/2 +
-  (vos_p - vmm)/2, where vos_s is side s's main-to-bias gate offset and
-  vmm the main-to-main offset (the difference of the main currents over
-  gm). d rho / d vos comes from the fitted series: an offset moves a2/a1
-  by (3 a1 a3 - 2 a2^2)/a1^2 per volt (the paper's Section V, mismatch);
-- each pair's share d_s of its current to its own output (pair p to IFP,
-  pair n to IFN while LOP is high), from the LO phases' trip offsets and
-  the pair's switch offset: an offset vsw moves both crossings of LOP - LON
-  by vsw/S_d, so d_s = D + 2 vsw_s/(S_d T_LO) + the trip offsets' share.
-  D is the share of the period in which LOP stands above LON, 0.5 for
-  antiphase phases, and not either phase's duty at VDD/2;
-- the IF differential IM2 current, from the mixer IIP2 expression of
-  Section II of the cancellation paper (duty-cycle mismatch, transconductance
-  mismatch, RF amplitude imbalance, load imbalance):
+The differential IM2 is read at IFP - IFN, where the receiver reads it. On
+transistors most of it is made after the transconductor, so the model takes
+the IF side from three two-tone transients of the whole IP at the corner
+(S7), high-linearity mode, LO running, mismatch off, each 50 ns of lead-in
+and the 100 ns frame:
 
-      i_IM2,diff = (2 d_p - 1) i2_p - (2 d_n - 1) i2_n + (dR_L / 2 R_L)(i2_p + i2_n)
+- the plain run gives the nominal circuit's own IM2 v_d0 (the drawn
+  core's asymmetry among it), the common-mode IM2 at the IF pins v_cm0, the
+  IF tones and each main device's IM2 current i2T_s on the same frame;
+- a run with equal and opposite DC currents into IFP and IFN gives S_dc,
+  the IM2 per volt of DC offset between the IF pins. The offset moves the
+  quad's drains and the bleeds' Vsd apart, and both then turn the large
+  common-mode IM2 into differential IM2;
+- a run with a gate offset on pair p's LOP switch gives S_sw, the IM2 per
+  volt of switch offset. A pair with an offset sends part of its own
+  second-order response to the RF current (the RF at its common-source
+  node moving its switching instants) to the IF difference. An offset
+  common to the two pairs, such as an LO skew, cancels.
 
-  with i2_s the single-ended IM2 of side s scaled by (A_s/A)^2 (gm_s/gm),
-  A_s that side's RF amplitude at the gate (Cin imbalance and the divider),
-  and the wanted current (2/pi) sin(pi D) (i1_p - i1_n) with i1_n = -i1_p.
-  With d_p = d_n the IM2 falls to (2D - 1)(i2_p - i2_n), as it must. The
-  model derives these terms from the switching functions rather than
-  taking the paper's equation (1) as printed.
+Per copy, on the frame of S7:
 
-It prints iip2_diff_hl_dbm (the 10th worst of the 1000), the median, and
-the single-ended spread (mean, sigma, mean less 3 sigma), among which the
-record "Two-tone runs under mismatch" ranks its transistor samples.
+    v_IM2 = v_d0 + (h_IF / 2)(S_p - S_0) + S_dc dV_IF + (dR_L / R_L) v_cm0
+            + S_sw (vsw_p - vsw_n)
+
+with S_p = (2 d_p - 1) i2T_p r_p - (2 d_n - 1) i2T_n r_n, the pairs' shares
+of the main devices' IM2 (r_s that side's IM2 over the nominal from the
+offsets above, its RF amplitude and gm; d_s from the switch and trip
+offsets), S_0 its value for the balanced copy, h_IF the load's
+differential transfer at 10 MHz, and dV_IF the DC offset between the IF
+pins that the copy's R_L pair, bleed currents, main currents and shares
+give with the 10 kohm across the pins, less the same for the copy's mean
+values. The wanted signal is the weaker IF tone of S7 scaled by the copy's
+RF currents. The model prints iip2_diff_hl_dbm (the 10th worst of the
+1000), the median, the nominal figure, S_dc and S_sw, and the
+single-ended spread, against which the record "Two-tone runs under
+mismatch" ranks its transistor samples. The record "Differential IIP2 on
+transistors" sets the copies against fixed-seed transistor samples of the
+whole IP.
 
 4. Noise figure estimate
 ------------------------
@@ -231,8 +251,8 @@ nf_dsb_db with the contributors. It aims at under a minute a corner, so
 that a planted fault (which reruns its row at every corner) costs minutes.
 The kit is loaded once per deck, and each deck holds both modes.
 
-The mismatch bench keeps its 1000 copies in 20 decks of 50 (about 510 s a
-seed at tt) and adds one model run at tt with mismatch off, so that the
+The mismatch bench keeps its 1000 copies in 20 decks of 50 and adds one
+model run and the three S7 transients at tt with mismatch off, so that the
 nominal is not one of the mismatched samples, then computes each copy's
 differential IIP2 in Python. It prints iip2_diff_hl_dbm.
 
@@ -242,9 +262,9 @@ differential IIP2 in Python. It prints iip2_diff_hl_dbm.
 - pytest with known answers: a square-law device gives IM2 as textbook
   (IIP2 = a1/a2 amplitude) and a cubic with known a1, a2, a3 gives IIP3 =
   sqrt(4 a1 / 3 |a3|), and a coefficient off by 2 or with its sign swapped
-  fails; the differential expression gives zero IM2 for equal sides with
-  complementary phases of any duty, (2D - 1)(i2_p - i2_n) for unequal ones,
-  and the load term alone for equal duty of one half; a missing,
+  fails; the differential IM2 of a balanced copy is the nominal's own, and
+  an R_L, bleed or switch-pair offset alone adds its known term (the IF DC
+  offset checked against the Thevenin answer); a missing,
   truncated or garbled simulation output raises ModelError; a silent
   resistor gets its 4kTR and no more.
 - The agreement bench ``agree``: the model's LO-static single-ended IIP2
