@@ -8,8 +8,8 @@ set bias_width 6.42
 set bias_length 0.18
 set bias_fingers 2
 set switch_width 4.0
-set switch_length 0.45
-set switch_fingers 12
+set switch_length 0.15
+set switch_fingers 16
 set cin_side 17.32
 set cb_side 22.36
 # Resistor lengths as extracted; the generator's l is the extracted length.

@@ -55,8 +55,7 @@ xmbloff VBP MODE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16
 * a current through R_T, about 10 kohm, and the sink legs mirror it out of NB, so IB
 * falls as DP - NB rises. The diode and legs run at L 0.5, because at L 0.18 their
 * output conductance on NB cut the loop gain at 10 MHz by 9 %.
-* The replica switch has the quad switches' length (0.45 um), so its Vgs tracks theirs.
-xmtrsw VDD VDD trx VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.45 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtrsw VDD VDD trx VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtrx trx IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xrtr trx try VSS sky130_fd_pr__res_high_po w=0.69 l=21.6
 xmtry try pgate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
