@@ -44,7 +44,8 @@ Blocks
        spans two lengths, tapered chain per phase, idles with both outputs high
      - schematic transistors with junction areas and wire estimates
    * - lunmix_load
-     - R_L (about 740 ohm), C_L, PMOS bleed sources (off in low-power mode)
+     - R_L (about 758 ohm, 8.55 by 18.68 um for matching), C_L, PMOS bleed
+       sources of 200 fingers (off in low-power mode)
      - schematic transistors
    * - lunmix_bias
      - IREF mirror, IB into NB (a low-power leg always on and a high-linearity
@@ -574,7 +575,7 @@ Layout
 
    lunmix_core as drawn by layout/lunmix_core.tcl, pictured with labels and
    a 10 um scale bar by doc/render_layout.py (``make png`` on commit
-   7860ba2) from build/layout/lunmix_core.gds.
+   03fd6e3) from build/layout/lunmix_core.gds.
 
 layout/lunmix_core.tcl draws the core in Magic from the kit's device
 generators, with explicit wires, and ``make layout`` writes
@@ -583,18 +584,24 @@ the top of the script, and the mirrored row needs an even finger count for
 each device.
 
 - The input row holds the 24 fingers of M1 to M4 (6 um for M1 and M2 and
-  6.42 um for M3 and M4, all at L 0.18 um, each its own device) and a dummy
-  at each end. The second half of the row mirrors the first, so all four
-  devices share the centroid in the middle of the row:
+  6.42 um for M3 and M4, all at L 0.18 um, each its own device) and three
+  dummies, one closing each half. The second half of the row mirrors the
+  first, so all four devices share the centroid in the middle of the row:
 
-  ``D M1 M2 M1 M2 M1 M3 M4 M2 M1 M2 M1 M2 | M2 M1 M2 M1 M2 M4 M3 M1 M2 M1 M2 M1 D``
+  ``D M1 M2 M1 M2 M1 M3 M4 M2 M1 M2 M1 M2 D M2 M1 M2 M1 M2 M4 M3 M1 M2 M1 M2 M1 D``
 
-- Source and drain tracks run on metal2 over the fingers, DP at the top and
-  DN at the bottom, and the gate buses run above the row in the order G1,
-  GB1, GB2, G2, so that the two sides do not face each other.
-- The quad is one row below, xs1 xs2 xs4 xs3. Each pair sits on its own
-  source track, LOP drives the outer two and LON the inner two, and the
-  outputs interleave.
+- The p and n halves of the core give the same parasitics under the swap
+  of DP and DN, G1 and G2, GB1 and GB2, IFP and IFN. The M2 and M4 fingers
+  are drawn turned through 180 deg, so their gate contacts and the G2 and
+  GB2 buses lie below the row as G1 and GB1 lie above it, and the tracks
+  run DP, SP, NB, SN, DN from top to bottom. The bias sources go straight
+  to taps above and below the row.
+- The quad is one row below, xs1 xs2 xs4 xs3, and maps onto itself turned
+  through 180 deg: the DP and DN track on its centre line, IFP and IFN
+  tracks 1 um above and below it, gate contacts alternating top and bottom,
+  and each LO phase on a top and a bottom bus joined at both ends. The
+  columns beyond the row ends mirror about the centre, each as tall as its
+  mirror, and metal2 on the taps screens the LO buses from the bias gates.
 - Each side has two 22.36 um Cb squares on one shared bottom plate, which is
   the main gate, and a 17.32 um Cin with its bottom plate on the RF pin.
   Cin's top plate and R_E reach the main gate through the via columns on the
@@ -604,7 +611,7 @@ each device.
 - R_E and R_B are the kit's res_high_po_2p85 and res_high_po_0p69. The
   generator's l is the extracted length (4.75 and 49.04 um), which the
   schematic carries.
-- Substrate taps run between the two rows and under the quad. Every port is
+- Substrate taps run above and below the input row and under the quad. Every port is
   labelled on metal in the top cell, and so are DP, DN and the gates
   (xgm_g1, xgm_g2, xgm_gb1, xgm_gb2) for probes. NB and NR, and SP, SN and
   VSS, stay separate ports of the core, and the top joins them.
@@ -612,10 +619,11 @@ each device.
 signoff/lunmix_core.toml (kind analog) holds DRC, LVS and extraction of the
 core, and benches/core.sp on the extracted core with the load of the top.
 Its row is kappa = v(gb)/v(g) at 2.43 GHz, worst side and mode, at least
-0.98 as a project target. ``signoff run signoff/lunmix_core.toml`` on commit
-0e95683 passed with kappa 0.984 at ff_cold (0.986 to 0.987 at tt and
-ss_cold), a core area of 11,014 um2 and 509 fF of extracted wiring
-capacitance.
+0.98 as a project target, and its figure is in the README's run. The
+extracted capacitances of the two halves agree within 0.03 fF on every
+net and coupling (DP, DN, IFP, IFN, the gates, and the LO buses to the
+outputs and drains), against up to 2.5 fF on the drawing before commit
+7543179, and the core's area is 11,160 um2.
 
 Planted faults
 --------------

@@ -783,6 +783,13 @@ section "Robust cancellation", and the flaky CI run on fe53202 was traced.
        bench takes 20 ns steps, and agree holds DP quiet in one mode only.
        The README lists each bench's CPU time from the final run.
      - the README's table of bench CPU times
+   * - DI1
+     - Differential IIP2 on transistors, worst 1 %: +42.4 dBm against the
+       model's +60.6 dBm; the model lacked the IF side's IM2.
+     - serious
+     - The model reads the IF side from three two-tone runs; core drawn
+       symmetric; load matched.
+     - make twotone-diff; mismatch
 
 
 Review of the robust-cancellation note
