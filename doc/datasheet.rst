@@ -105,8 +105,11 @@ Runs
 ----
 
 Every figure below names one of these runs. The circuit of this release is
-that of commit b329e60. The later commits named below (630606f and 347c21b)
-change no cell, so every run but G simulates that circuit.
+that of commit 893df25, which runs F and I simulate. Runs A to E and H were
+made on the circuit of commit b329e60, before the core was drawn symmetric,
+R_L was given nine times the area, the bleeds 200 fingers and VBP a lower
+impedance. They have not been made again, so their figures describe that
+circuit.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +145,7 @@ change no cell, so every run but G simulates that circuit.
      - this datasheet
    * - F
      - ``bash .ci/run`` on a clean clone
-     - 630606f
+     - 4c6f2d2
      - README, Results
    * - G
      - ``bash .ci/run`` on a clean clone, failed
@@ -152,6 +155,10 @@ change no cell, so every run but G simulates that circuit.
      - ``make twotone-mc JOBS=2``
      - b329e60
      - Two-tone runs under mismatch
+   * - I
+     - ``make twotone-diff JOBS=4``
+     - 893df25
+     - Differential IIP2 on transistors
 
 Run G failed because the mismatch bench's nominal LO buffer deck for seed 2
 read an empty .spiceinit and stopped on a negative Pclm. Since commit
@@ -341,12 +348,11 @@ Mismatch
 
 The mismatch bench runs 1000 copies of the matched parts per seed in
 fixed-seed DC decks at tt, with the extracted core's devices, and adds one
-model run at tt with mismatch off. Each copy's differential IIP2 and its
-single-ended IIP2 in both modes with the LO running come from its offsets
-and that model run. The row iip2_diff_hl takes the 10th worst of each
+model run and the IF side's three two-tone runs at tt with mismatch off
+("The model", section 3). The row iip2_diff_hl takes the 10th worst of each
 seed's copies, and the rows mc_share_hl and mc_share_lp the share of the
-copies whose worse side reaches +25 dBm (high-linearity) and +20 dBm
-(low-power). Seed 1 of run E gives these sigmas:
+copies whose worse single-ended side reaches +25 dBm (high-linearity) and
++20 dBm (low-power). Seed 1 of run F gives these sigmas:
 
 .. list-table::
    :header-rows: 1
@@ -354,63 +360,73 @@ copies whose worse side reaches +25 dBm (high-linearity) and +20 dBm
    * - Spread
      - Sigma
    * - Main-to-bias current offset, per side
-     - 4.1 to 4.2 %
+     - 4.0 to 4.3 %
    * - Main-to-bias gate offset, per side
-     - 3.4 mV
-   * - The same over the effective overdrive
-     - 0.021
+     - 3.3 to 3.5 mV
    * - gm imbalance between the sides
-     - 1.46 %
+     - 1.50 %
    * - R_L imbalance
-     - 1.01 %
+     - 0.26 %
+   * - Bleed current imbalance
+     - 0.48 %
    * - R_E and R_B imbalance
-     - 1.13 % and 0.55 %
+     - 1.11 % and 0.51 %
    * - Switch-pair offset, each pair
-     - 2.3 to 2.4 mV
+     - 2.4 mV
    * - LO input inverter trip against the replica, each phase
-     - 3.4 to 3.7 mV
+     - 3.6 to 3.7 mV
 
-and these figures of the copies:
+The differential IM2 at IFP - IFN is made mostly on the IF side. Without
+mismatch the IF pins carry 452 uV of common-mode IM2, from the quad's
+current and the bleeds' own output conductance. A DC offset between the
+pins turns it differential at 3.09 uV per mV, and a switch-pair offset adds
+3.22 uV per mV of its own (run F, model at tt). R_L and bleed imbalance act
+through the DC offset they make, about 3.8 mV per % of R_L and 7 mV per mV
+of bleed threshold. Offsets common to both switch pairs, such as the LO
+buffer's, cancel. The drawn core adds 1.4 uV without mismatch.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - High-linearity
-     - Low-power
+   * - Figure (run F)
+     - Seed 1
+     - Seed 2
+   * - Differential IIP2, 10th worst of 1000 (high-linearity)
+     - +46.87 dBm
+     - +46.05 dBm
    * - Differential IIP2, median
-     - +73.41 dBm
-     - not judged
-   * - Single-ended IIP2 of the worse side, mean
-     - +27.35 dBm
-     - +21.59 dBm
-   * - The same, sigma
-     - 2.38 dB
-     - 1.28 dB
-   * - The same, worst copy
-     - +18.10 dBm
-     - +15.17 dBm
-   * - Share over the limit, seed 1
-     - the README's mc_share_hl row
-     - the README's mc_share_lp row
-   * - Share over the limit, seed 2
-     - 83.4 %
-     - 89.4 %
+     - +58.52 dBm
+     - +58.14 dBm
+   * - Differential IIP2 without mismatch
+     - +74.23 dBm
+     - +74.23 dBm
+   * - Single-ended IIP2 of the worse side, mean and sigma, high-linearity
+     - +27.44 dBm, 2.34 dB
+     - +27.49 dBm, 2.31 dB
+   * - The same, low-power
+     - +21.59 dBm, 1.26 dB
+     - +21.63 dBm, 1.23 dB
 
-Both seeds miss the 99 % target of mc_share_hl and mc_share_lp in both modes,
-which stand as open items. The least idle margin of the LO buffer over the
-copies is 10.9 mV, and no copy idles with a phase low. The R_L imbalance sets
-the worst differential copies, and the main-to-bias offset sets the
-single-ended spread, which the share rows judge.
+Both seeds miss the 99 % target of mc_share_hl and mc_share_lp, which stand
+as open items. The least idle margin of the LO buffer over the copies is
+9.3 mV, and no copy idles with a phase low.
 
-Run H ran the two-tone bench with the LO running on eight fixed-seed mismatch
-samples at tt and ranked each sample's worse side among the copies of seed 1
-("Two-tone runs under mismatch"). The samples rank from 72 to 1000 of 1000 in
-high-linearity mode and from 181 to 1000 in low-power mode, and five of the
-eight lie above the copies' median in each mode. Sample 6 falls under the
-limit in high-linearity mode (+23.35 dBm against +25 dBm), and every sample
-reaches +20 dBm in low-power mode. The record replaces the twotone_mc CI bench
-and its stretch rows.
+Run I set the copies against the whole IP on transistors. The two-tone bench
+ran with the LO buffer switching the quad on 30 fixed-seed samples at tt in
+high-linearity mode, every device mismatched, and read IFP - IFN
+("Differential IIP2 on transistors"). A 2-D Gaussian fitted to the 30 IM2
+phasors puts the worst 1 % at +46.17 dBm, against +46.87 and +46.05 dBm
+from the copies, and the medians are +58.14 dBm on transistors against
++58.52 and +58.14 dBm. No sample falls under +45 dBm, the worst is
++46.59 dBm, and without mismatch the extracted IP gives +73.81 dBm against
+the model's +74.23 dBm.
+
+Run H ranked eight transistor samples' single-ended IIP2 among the copies of
+the earlier circuit ("Two-tone runs under mismatch"). The samples ranked
+from 72 to 1000 of 1000 in high-linearity mode and from 181 to 1000 in
+low-power mode. Sample 6 fell under the limit in high-linearity mode
+(+23.35 dBm against +25 dBm), and every sample reached +20 dBm in low-power
+mode.
 
 Power by block
 --------------
@@ -503,7 +519,8 @@ Plots
 -----
 
 Every plot draws the limits of its rows, as signoff/lunmix.toml and the
-locked limits file give them, and names its mode. Run D drew them all.
+locked limits file give them, and names its mode. Run D drew them all but
+the two plots of the mismatch copies, which come from run I.
 
 .. figure:: plots/gain_if.png
 
@@ -549,7 +566,8 @@ whole periods of the IF, the LO and the RF tone. The gain is 3 dB under its
 .. figure:: plots/iip2_diff_histogram.png
 
    Differential IIP2 in high-linearity mode over the 1000 copies of seed 1
-   at tt (run E), with the 10th worst and the limit.
+   at tt (the copies of run I, drawn by ``doc/plots.py --mismatch``), with
+   the 10th worst and the limit.
 
 .. figure:: plots/iip2_se_share.png
 
