@@ -110,6 +110,17 @@ def test_row_without_a_figure_fails(tmp_path):
         update(folder, edited_report(folder, no_value))
 
 
+def test_pending_row_whose_runs_gave_no_figure_says_so(tmp_path):
+    folder = project(tmp_path)
+
+    def no_value(report):
+        report["checks"]["spec"]["items"][3]["text"] = ("1 of 40 runs gave no value: at ss_hot sample 11, no line "
+                                                        "'pole_loaded_mhz = number' was printed")
+    update(folder, edited_report(folder, no_value))
+    row = table(folder)["if_pole_loaded"]
+    assert row[3:5] == ["no figure in 1 of 40 runs", "ss_hot sample 11"] and row[-1] == "pending"
+
+
 def test_stretch_row_without_its_note_fails(tmp_path):
     folder = project(tmp_path)
     report = edited_report(folder, lambda report: report["checks"]["spec"]["notes"].pop())
