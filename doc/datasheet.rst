@@ -661,7 +661,7 @@ project before its build.
    * - Each Cb taken from the RF pin instead of the main gate, drawn and written
        together so that LVS still matches
      - lunmix
-     - iip2_se_hl, -16.69 dBm at ss_cold and a miss at every corner (run F)
+     - iip2_se_hl, -16.67 dBm at ss_cold and a miss at every corner (run F)
    * - R_E drawn 20 times too long, which leaves the phase margin near 61 deg
      - lunmix
      - twotone_iip2_hl at tt (run F, failure note "R_E drawn 20 times too long keeps its phase margin")

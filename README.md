@@ -111,7 +111,7 @@ These records are made outside CI and committed with their generators:
 
 ## Bench times
 
-Each bench was run once more at one corner with `signoff sim signoff/lunmix.toml BENCH --corner CORNER` on the clean clone of commit 630606f, under `/usr/bin/time`. The CPU time is user and system time of the whole process tree, per run. Every ngspice process runs one thread.
+Each bench was run once more at one corner with `signoff sim signoff/lunmix.toml BENCH --corner CORNER` under `/usr/bin/time`, mismatch and twotone_hc on the clean clone of commit 4c6f2d2 and the others on the clean clone of commit 630606f, before the load was made larger; those were not timed again. The CPU time is user and system time of the whole process tree, per run. Every ngspice process runs one thread.
 
 | Bench | Corner timed | CPU per run | Runs in CI | CPU in CI |
 |---|---|---|---|---|
@@ -124,10 +124,10 @@ Each bench was run once more at one corner with `signoff sim signoff/lunmix.toml
 | modestep | tt | 32 s | 4 corners | 2.1 min |
 | agree | tt | 409 s | tt | 6.8 min |
 | twotone | tt | 333 s | tt | 5.6 min |
-| twotone_hc | ss_hot | 336 s | ss_hot, ff_cold | 11.2 min |
+| twotone_hc | ss_hot | 113 s | ss_hot, ff_cold | 3.8 min |
 | twotone_lo | ff_cold | 254 s | ff_cold | 4.2 min |
 | twotone_lo_hc | ff_cold | 231 s | ff_cold | 3.9 min |
-| mismatch | tt | 467 s | 2 seeds at tt | 15.6 min |
+| mismatch | tt | 843 s | 2 seeds at tt | 28.1 min |
 
 The planted faults rerun their rows: re_too_long the two-tone at tt (about 5.6 min), cb_from_pin the model at four corners (2.5 min) and iref_gate_decap the start-up at four corners (0.3 min). The whole `bash .ci/run` on 4c6f2d2 took 81 CPU-minutes (18 minutes on 8 cores), against the budget of 100.
 
